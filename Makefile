@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlist sim check test signoff cases clean
+.PHONY: all netlist sim check test signoff crossings cases clean
 
 all: netlist
 
@@ -30,6 +30,11 @@ signoff: netlist
 
 check: test signoff
 
+# the four crossings beyond the sign-off corners, outside CI
+crossings: netlist layout
+	signoff run crossings/sahla.toml
+	$(PYTHON) crossings/table.py build/signoff/sahla-crossings doc/crossings.rst
+
 # reference waveforms of the measurement tests, written by ngspice
 cases:
 	signoff sim tests/cases/cases.toml cases --corner tt
@@ -37,3 +42,4 @@ cases:
 
 clean:
 	rm -rf build
+include layout/layout.mk

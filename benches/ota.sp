@@ -1,9 +1,9 @@
 open-loop distortion of the OTA at 0.2 V per side
 * the loop is closed through the inductors at dc and open at the signal frequency
 xbias vdd vss ibias tail etail nbias vbg sahla_bias
-xcore vdd vss inp inn stage1p stage1n cms vcm vbg tail etail nd nd nd sahla_core
+xcore vdd vss inp inn stage1p stage1n cms reference vbg tail etail nd nd nd sahla_core
 xstage2 vdd vss stage1p stage1n voutp voutn nbias cms vbg sahla_stage2
-xsense voutp voutn cms vss sahla_cmsense
+xsense voutp voutn cms vcm reference vss sahla_cmsense
 
 * next stage: feedback strings at gain 8 to the resting sensor, and the held ADC capacitors
 xfeedbackp sensorp voutn tapp g2 g2b g8 g8b vdd vss sahla_feedback

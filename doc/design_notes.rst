@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix now in the design. Every
-figure is from the schematic at tt unless the entry says otherwise. Figures of earlier sizings
+figure is from the schematic at tt unless the entry says otherwise, and "extracted" means the
+whole circuit with the drawn sahla_core extracted and the other cells from their schematics. Figures of earlier sizings
 come from design runs that are not kept in the project. Figures of the final design come from
 ``signoff run signoff/sahla.toml`` or from the bench named beside them.
 
@@ -69,6 +70,91 @@ Switch driver skew
 
 The complement inverter of sahla_switch, sized at tt alone, left 26 ps between the true and
 complement edges at ss_cold. Its size (0.52/1.55 um) now balances the three corners within 15 ps.
+
+Common-mode step overshoot
+--------------------------
+
+A 20 mV step on vcm overshot the output common mode by 19.1 % at tt, 17.2 % at ss_cold and
+21.7 % at ff_hot, then crept in without swinging back, so the ringing row read near zero. Two
+causes were found by simulation. First, the sense network is a divider whose capacitive ratio
+differs from its resistive one: the error pair's gate loads the sense node with about 0.28 pF,
+so with 0.3 pF sense capacitors the feedback factor fell from 1 at dc to 0.68 above 1 MHz
+(an ac run reading the sense node against the output common mode). Second, vcm reached the
+error pair's reference gate directly, while the output reached the other gate through that
+divider, so in the loop's mid band the output answered a vcm step with the inverse of the
+high-frequency feedback factor. Larger sense capacitors alone (1 pF) cut the overshoot to 8.5 %
+at tt but left a 1.1 us creep. A replica of the sense network from vcm to the reference gate
+alone cut it to 9.0 % at tt and 11.9 % at ff_hot. Both together, as now built in sahla_cmsense
+(1 pF sense capacitors and a reference network of the same resistors and capacitors), give
+2.8 % at tt and 4.5 % at ff_hot, with 1 % settling in 0.57 us or less (extracted core, rows
+cm_step_overshoot and cm_step_settling). The 1 pF on each output costs 1.7 degrees of
+differential phase margin at ff_hot.
+
+Common-mode loop gain negative at dc
+------------------------------------
+
+Tian's method at the sense node reads the common-mode loop gain as -78 at 10 Hz (phase -180
+degrees) at tt, -37 at ss_cold and -133 at ff_hot, rising through -90 degrees near 100 kHz to a
+normal crossover near 3 MHz. The loop opened at the sense node holds an unstable inner loop: the
+output common mode reaches the OTA input through the feedback strings, moves the OTA tail drain,
+and changes the tail current through the tail's output conductance (9.7 uS at tt, since the
+tail has 64 mV of Vds above Vdsat). The inner loop is three times weaker at gain 8, where the tap
+follows the output by 1/9 against 1/3 at gain 2, and the dc gain then reads -246 at tt. With an
+ideal tail source in place of the tail the dc gain reads +3745 (phase 0), as for a plain
+negative loop. With the sense node held at a fixed voltage the outputs latch at vss, which is the
+second stable state that the start-up clamp covers; with the ideal tail they follow the sense
+node with high gain instead. Closed, the loop is stable, because its dc gain stays above 1 by 31 dB or more at every
+corner, and the phase margins of the loop bench hold. The figures come from design runs of the
+loop bench at the extracted core that are not kept in the project.
+
+Current-source headroom
+-----------------------
+
+Vds minus Vdsat of every current source and pair, from the operating point of the dc bench with
+the sensor at 0.6 V (schematic netlists, since device parameters need them), at the worst of the
+three corners:
+
+==================================  ===========  ============  ===========
+device                              worst corner  Vds (mV)     margin (mV)
+==================================  ===========  ============  ===========
+OTA tail (sahla_bias M2)            ss_cold       106           33
+error tail (sahla_bias M3)          ss_cold       96            23
+replica sink (sahla_bias M4)        ss_cold       165           92
+well sink (sahla_bias M5)           ss_cold       879           806
+second-stage sink                   ff_hot        599           510
+second-stage source                 ss_cold       540           419
+mirror load                         ff_hot        417           337
+mirror diode                        ff_hot        232           152
+OTA pair                            ss_cold       333           288
+error pair                          ss_cold       774           727
+==================================  ===========  ============  ===========
+
+The two tails are the tightest. They sit in weak inversion, where the drain current saturates
+once Vds exceeds about four thermal voltages (94 mV at 0 C), so both carry nearly their share
+at ss_cold, but their output conductance is high, which is the cause of the entry above. With the
+sensor at 0.57 V, the low end of its accepted range, the OTA tail has 85 mV (12 mV above Vdsat)
+at ss_cold, and the output common mode is 3.8 mV low (row sensor_cm_low_output_cm). Below
+that the tail leaves the share of the error tail that the mirror assumes, and the output common
+mode falls fast: -7.5 mV at 0.55 V and -26 mV at 0.50 V at ss_cold (a sweep of the sensor common
+mode at gain 8 on the schematic, not kept in the project).
+
+Drawing the core
+----------------
+
+- LVS refused the schematic while the estimated wire loads were in sahla_core.sch (ideal
+  elements can't be drawn). They were removed, and the extraction now carries the wiring.
+- KLayout and Magic each found 106 licon.2 errors where the substrate rings of the pair rows
+  overlap or abut. Each generated device cut its own contacts on its own grid. The cell is now
+  flattened before the GDS is written, so the contacts are cut once from the merged tap.
+- The poly contacts of the mirror's poly-only dummies had li only as wide as the contact (li.5,
+  16 errors in KLayout and 64 in Magic). Each now has an li pad 0.08 um larger on every side.
+- Magic found 1528 via.5a errors where a via1 of 0.26 um sits on device metal1 0.23 um wide.
+  Each via1 now has its own metal1 pad, 0.03 um longer than the via along one axis.
+- Magic's extraction gives each shorted end dummy of a pair row the whole diffusion area of its
+  net (38.3 um2 on tail, 25.5 um2 on etail) while the pair fingers keep their own shares, so the
+  tail nodes carry about twice their drawn junction area in the extracted netlist. That is about
+  30 fF of extra capacitance on each tail node, which the whole-circuit rows include. The drawing
+  was left as it is.
 
 Benches
 -------

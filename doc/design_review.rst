@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed by reading it against the specification and the locked limits, once before
-design work and once more afterwards (cases 8 and 9). The table keeps each fault that was shown,
-the fix in the design, and the run that covers it. Every figure below comes from
-``signoff run signoff/sahla.toml`` on the schematic netlists.
+design work, once more afterwards (cases 8 and 9), and once after reading the waveforms of the
+closed design (cases 10 to 12). The table keeps each fault that was shown, the fix in the design,
+and the run that covers it. Every figure below comes from ``signoff run signoff/sahla.toml``
+with the drawn sahla_core extracted and the other cells from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +24,7 @@ the fix in the design, and the run that covers it. Every figure below comes from
      - The drivers in sahla_switch run from vdig. Each tap switch is an nfet_01v8_lvt of
        1.8/0.15 um with a pfet_01v8_lvt of the same width.
      - Row tap_switch_resistance (bench tapswitch, every corner): 1.50 kOhm at ss_cold against
-       2 kOhm. Rows noise_g8 (12.1 uV at ss_cold) and dm_phase_margin (79.8 degrees at ss_cold).
+       2 kOhm. Rows noise_g8 (12.1 uV at ss_cold) and dm_phase_margin (76.4 degrees at ss_cold).
    * - 2
      - Gain 8, 20 kHz, 0.8 Vpp: the distortion budget took the loop gain at the fundamental, and
        with an open-loop HD3 of -40 dB the closed-loop HD3 reaches -58.5 dB.
@@ -46,28 +47,29 @@ the fix in the design, and the run that covers it. Every figure below comes from
      - A start-up clamp in sahla_stage2 pulls both first-stage outputs down while cms is below
        0.37 V at tt (0.42 V at ss_cold, 0.30 V at ff_hot).
      - Row startup (four runs: gain 2 and 8, from rest and with the outputs held at vss through
-       the ramp): 0.68 us at ss_cold. Fault clamp_open, which leaves the outputs latched at 5 mV
-       at ss_cold, fails that row.
+       the ramp): 1.63 us at ss_cold. Fault clamp_open, which leaves the outputs latched near vss
+       at ss_cold, fails that row (40 us).
    * - 5
      - tt, 20 mismatch samples: an lvt mirror small enough for the diode-node pole leaves 12 mV of
        output common-mode error at 3 sigma from the mirror alone.
      - serious
      - The mirror is pfet_01v8. The diode-node pole is raised by the size of the diode, not by
        degenerating the error pair (case 9).
-     - Rows output_cm_mismatch (7.5 mV at 3 sigma), cm_phase_margin (61.1 degrees at ff_hot) and
-       cm_step_ringing (0.03 %).
+     - Rows output_cm_mismatch (6.2 mV at 3 sigma), cm_phase_margin (65.3 degrees at ff_hot) and
+       cm_step_ringing (0 %).
    * - 6
      - The diode runs at 0.25 V and the loads at 0.5 to 0.63 V, so channel-length modulation puts
        the mirror ratio off by 5 to 7.6 % and the output common mode off by up to 7.6 mV.
      - serious
      - The loads are 55 um wide against the diode's 56 um, trimmed at tt.
-     - Row output_cm at every corner: -0.92, -0.73 and -0.48 mV at tt, ss_cold and ff_hot.
+     - Row output_cm at every corner: -0.93, -0.66 and -0.54 mV at tt, ss_cold and ff_hot. Row
+       mirror_ratio of signoff/sahla_core.toml (the extracted core alone at 70 C): 1.017 to 1.018.
    * - 7
      - A two-pole loop at 50 degrees swings back 3.2 % after its first peak, so the 2 % ringing
        rows fail while the phase-margin rows pass.
      - minor
      - Both loops target 60 degrees at every corner.
-     - Rows dm_phase_margin and cm_phase_margin (61.1 degrees or more), dm_step_ringing and
+     - Rows dm_phase_margin and cm_phase_margin (65.3 degrees or more), dm_step_ringing and
        cm_step_ringing (0.03 % or less).
    * - 8
      - The start-up figure is the time to settle within 5 mV of the final values. An amplifier
@@ -87,3 +89,32 @@ the fix in the design, and the run that covers it. Every figure below comes from
        k = 1), so the diode-node pole rose to about 20 MHz (estimated from the operating point)
        while the crossover and the error gain stayed put.
      - Rows output_cm_mismatch and cm_phase_margin, as for case 5.
+   * - 10
+     - A 20 mV step on vcm overshoots the output common mode by 19.1 % at tt and 21.7 % at ff_hot
+       and then creeps in without swinging back, so the ringing row reads near zero. The sense
+       divider's feedback factor falls to 0.68 above 1 MHz against the error pair's gate, while
+       vcm reaches the other gate directly.
+     - serious
+     - 1 pF sense capacitors, and a replica of the sense network between vcm and the error pair's
+       reference gate (design notes, common-mode step overshoot).
+     - Rows cm_step_overshoot (10 % or less: 4.5 % at ff_hot) and cm_step_settling (1 us or less:
+       0.57 us at ff_hot), bench step, every corner.
+   * - 11
+     - The OTA tail drain sits at 0.11 V at ss_cold and the error tail at 0.10 V. A sensor biased
+       below 0.6 V lowers the taps and the OTA tail drain with them, so the tail current falls
+       below the share that the mirror assumes and the output common mode drops: -26 mV at a
+       sensor common mode of 0.50 V at ss_cold.
+     - serious
+     - The accepted sensor common-mode range is 0.57 to 0.75 V, stated in the README. Vds minus
+       Vdsat of every current source is in the design notes (23 mV for the error tail at
+       ss_cold, the least).
+     - Rows sensor_cm_low_* and sensor_cm_high_* (bench cmrange, every corner): output common
+       mode -3.8 to +3.6 mV, gain error -1.23 % at worst.
+   * - 12
+     - Tian's method at the sense node reads the common-mode loop gain as -37 at dc at ss_cold:
+       the loop opened there holds an inner positive loop through the feedback taps and the OTA
+       tail's output conductance, and with the sense node held the outputs latch at vss.
+     - minor
+     - None. The closed loop is stable while its dc gain stays above 1, which it does by 31 dB or
+       more at every corner, and the start-up clamp covers the latched state (case 4).
+     - Rows cm_phase_margin and startup. The design notes give the dc loop gains.

@@ -2,9 +2,9 @@
 + tapp tapn inp inn cmsense cms nd nw ndp
 
 xbias vdd vss ibias tail etail nbias vbg sahla_bias
-xcore vdd vss inp inn stage1p stage1n cms vcm vbg tail etail nd nw ndp sahla_core
+xcore vdd vss inp inn stage1p stage1n cms reference vbg tail etail nd nw ndp sahla_core
 xstage2 vdd vss stage1p stage1n voutp voutn nbias cms vbg sahla_stage2
-xsense voutp voutn cmsense vss sahla_cmsense
+xsense voutp voutn cmsense vcm reference vss sahla_cmsense
 
 * each string runs to the opposite output
 xfeedbackp vinp voutn tapp g2 g2b g8 g8b vdd vss sahla_feedback

@@ -9,8 +9,7 @@ T {loads: the diode's size (k = 1), 1 um narrower to cancel their higher source-
 T {error pair: lvt 64/1 deep in weak inversion, 10 uA each, not degenerated} 1340 -140 0 0 0.2 0.2 {}
 T {diode and dummy diode: W/L = 80 at 10 uA keeps vbg above 0.15 V at ss_cold, L = 0.7 puts the diode-node pole near 20 MHz} 1940 -140 0 0 0.2 0.2 {}
 T {each mirror device and the dummy diode sits in its own n-well} 1940 -110 0 0 0.2 0.2 {}
-T {layout dummies} 2540 -140 0 0 0.2 0.2 {}
-T {estimated wire loads and well-to-substrate capacitance (three wells on nw, one on the dummy node)} 140 160 0 0 0.2 0.2 {}
+T {layout dummies: the end fingers of the pair rows at the pair finger size (6/1, 4/1), drain and source on the tail, gate on vss} 2540 -140 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 -280 0 0 {name=p2 lab=vss}
 C {ipin.sym} 0 -260 0 0 {name=p3 lab=inp}
@@ -65,40 +64,13 @@ C {lab_pin.sym} 2320 -30 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 2280 0 0 0 {name=l30 lab=vbg}
 C {lab_pin.sym} 2320 30 0 1 {name=l31 lab=ndummy}
 C {lab_pin.sym} 2320 0 0 1 {name=l32 lab=ndummy}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 0 0 0 {name=M9 L=0.5 W=8 nf=2 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 2620 -30 0 1 {name=l33 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 0 0 0 {name=M9 L=1 W=24 nf=4 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 2620 -30 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 2580 0 0 0 {name=l34 lab=vss}
-C {lab_pin.sym} 2620 30 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 2620 30 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 2620 0 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 0 0 0 {name=M10 L=1 W=10 nf=2 model=pfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
-C {lab_pin.sym} 2920 -30 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 2880 0 0 0 {name=l38 lab=vdd}
-C {lab_pin.sym} 2920 30 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 2920 0 0 1 {name=l40 lab=vdd}
-C {capa.sym} 200 250 0 0 {name=C1 m=1 value=15f}
-C {lab_pin.sym} 200 220 0 1 {name=l41 lab=stage1p}
-C {lab_pin.sym} 200 280 0 1 {name=l42 lab=vss}
-C {capa.sym} 300 250 0 0 {name=C2 m=1 value=15f}
-C {lab_pin.sym} 300 220 0 1 {name=l43 lab=stage1n}
-C {lab_pin.sym} 300 280 0 1 {name=l44 lab=vss}
-C {capa.sym} 400 250 0 0 {name=C3 m=1 value=10f}
-C {lab_pin.sym} 400 220 0 1 {name=l45 lab=tail}
-C {lab_pin.sym} 400 280 0 1 {name=l46 lab=vss}
-C {capa.sym} 500 250 0 0 {name=C4 m=1 value=10f}
-C {lab_pin.sym} 500 220 0 1 {name=l47 lab=etail}
-C {lab_pin.sym} 500 280 0 1 {name=l48 lab=vss}
-C {capa.sym} 600 250 0 0 {name=C5 m=1 value=100f}
-C {lab_pin.sym} 600 220 0 1 {name=l49 lab=nw}
-C {lab_pin.sym} 600 280 0 1 {name=l50 lab=vss}
-C {capa.sym} 700 250 0 0 {name=C6 m=1 value=10f}
-C {lab_pin.sym} 700 220 0 1 {name=l51 lab=nd}
-C {lab_pin.sym} 700 280 0 1 {name=l52 lab=vss}
-C {capa.sym} 800 250 0 0 {name=C7 m=1 value=30f}
-C {lab_pin.sym} 800 220 0 1 {name=l53 lab=ndummy}
-C {lab_pin.sym} 800 280 0 1 {name=l54 lab=vss}
-C {capa.sym} 900 250 0 0 {name=C8 m=1 value=5f}
-C {lab_pin.sym} 900 220 0 1 {name=l55 lab=inp}
-C {lab_pin.sym} 900 280 0 1 {name=l56 lab=vss}
-C {capa.sym} 1000 250 0 0 {name=C9 m=1 value=5f}
-C {lab_pin.sym} 1000 220 0 1 {name=l57 lab=inn}
-C {lab_pin.sym} 1000 280 0 1 {name=l58 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 0 0 0 {name=M10 L=1 W=16 nf=4 model=nfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
+C {lab_pin.sym} 2920 -30 0 1 {name=l37 lab=etail}
+C {lab_pin.sym} 2880 0 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 2920 30 0 1 {name=l39 lab=etail}
+C {lab_pin.sym} 2920 0 0 1 {name=l40 lab=vss}

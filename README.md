@@ -38,62 +38,142 @@ Science and Technology, sections 2 and 3.
 | voutp, voutn | output | to the ADC; voutp - voutn = gain x (vinp - vinn) at the sensor |
 | sel2, sel8 | input | tap selects at vdig level, active high; one is high except during a change |
 
+## Sensor common-mode range
+
+The sensor's common mode may lie from 0.57 to 0.75 V. Below 0.57 V the taps pull the OTA tail
+drain under about 85 mV at ss_cold, the tail current falls short of what the common-mode loop
+assumes, and the output common mode drops fast (-7.5 mV at 0.55 V, -26 mV at 0.50 V). The
+project rows sensor_cm_low_* and sensor_cm_high_* hold the gain errors and the output common mode
+at both ends at every corner.
+
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet), made by
-`signoff run signoff/sahla.toml` (the sign-off of `make check`). Mismatch rows take 20 seeded
-samples at tt. The last two rows are the project's own, from block benches.
+Every figure below comes from `signoff run signoff/sahla.toml` (the sign-off of `make check`),
+which simulates the drawn sahla_core from its extraction (capacitance only) and the other cells
+from their schematics. The source column says so as "extracted core". Mismatch rows take 20
+seeded samples at tt and give the worst end of mean ± 3 sigma. Rows below the model row are the
+project's own.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| gain_error_g2 | within ±2 % | -0.28 % | -0.18 % | -0.44 % | schematic |
-| gain_error_g8 | within ±2 % | -0.75 % | -0.47 % | -1.19 % | schematic |
-| gain_error_g2_mismatch | within ±2 % (3 sigma) | -0.56 % | | | schematic |
-| gain_error_g8_mismatch | within ±2 % (3 sigma) | -1.24 % | | | schematic |
-| thd (gain 8, 20 kHz, 0.8 Vpp) | -60 dB or less | -86.9 dB | -70.7 dB | -88.8 dB | schematic |
-| bandwidth_g8 | 400 kHz or more | 970 kHz | 870 kHz | 1044 kHz | schematic |
-| noise_g8 (100 Hz to 100 kHz) | 25 uVrms or less | 12.2 uV | 12.1 uV | 12.8 uV | schematic |
-| output_cm | within ±15 mV | -0.92 mV | -0.73 mV | -0.48 mV | schematic |
-| output_cm_mismatch | within ±15 mV (3 sigma) | ±7.5 mV | | | schematic |
-| junction_current (70 C) | 1 % or less | 0.019 % | 0.032 % | 0.010 % | schematic |
-| supply_current | 300 uA or less | 111.9 uA | | | schematic |
-| dm_phase_margin (gain 2) | 50 degrees or more | 75.8 | 79.8 | 72.3 | schematic |
-| cm_phase_margin | 50 degrees or more | 65.7 | 69.1 | 61.1 | schematic |
-| dm_step_ringing | 2 % or less | 0.0003 % | 0.0000 % | 0.0025 % | schematic |
-| cm_step_ringing | 2 % or less | 0.021 % | 0.028 % | 0.014 % | schematic |
-| startup | 20 us or less | 0.55 us | 0.68 us | 0.42 us | schematic |
-| function_typical, function | 1 % or less | 0.34 % | 0.22 % | 0.54 % | schematic |
-| offset_sigma (stretch) | 2 mV or less | 1.24 mV | | | schematic |
+| gain_error_g2 | within ±2 % | -0.28 % | -0.18 % | -0.44 % | extracted core |
+| gain_error_g8 | within ±2 % | -0.75 % | -0.47 % | -1.19 % | extracted core |
+| gain_error_g2_mismatch | within ±2 % (3 sigma) | -0.53 % | | | extracted core |
+| gain_error_g8_mismatch | within ±2 % (3 sigma) | -1.12 % | | | extracted core |
+| thd (gain 8, 20 kHz, 0.8 Vpp) | -60 dB or less | -86.9 dB | -70.7 dB | -88.8 dB | extracted core |
+| bandwidth_g8 | 400 kHz or more | 987 kHz | 883 kHz | 1063 kHz | extracted core |
+| noise_g8 (100 Hz to 100 kHz) | 25 uVrms or less | 12.2 uV | 12.1 uV | 12.8 uV | extracted core |
+| output_cm | within ±15 mV | -0.93 mV | -0.66 mV | -0.54 mV | extracted core |
+| output_cm_mismatch | within ±15 mV (3 sigma) | -6.2 mV | | | extracted core |
+| junction_current (70 C) | 1 % or less | 0.0039 % | 0.0069 % | 0.0020 % | extracted core |
+| supply_current | 300 uA or less | 111.9 uA | | | extracted core |
+| dm_phase_margin (gain 2) | 50 degrees or more | 72.5 | 76.4 | 68.9 | extracted core |
+| cm_phase_margin | 50 degrees or more | 69.0 | 72.1 | 65.3 | extracted core |
+| dm_step_ringing | 2 % or less | 0.006 % | 0.001 % | 0.028 % | extracted core |
+| cm_step_ringing | 2 % or less | 0 % | 0 % | 0 % | extracted core |
+| startup | 20 us or less | 1.38 us | 1.63 us | 1.11 us | extracted core |
+| function_typical, function | 1 % or less | 0.34 % | 0.22 % | 0.54 % | extracted core |
+| offset_sigma (stretch) | 2 mV or less | 1.47 mV | | | extracted core |
 | dynamic_range (stretch) | 65 dB or more | not measured | | | model, not built |
 | model_bandwidth | within ±15 % | not measured | | | model, not built |
-| tap_switch_resistance | 2 kOhm or less | 0.80 kOhm | 1.50 kOhm | 0.64 kOhm | schematic |
-| ota_open_loop_hd3 (0.2 V per side) | -50 dB or less | -64.2 dB | -61.5 dB | -64.9 dB | schematic |
+| tap_switch_resistance | 2 kOhm or less | 0.80 kOhm | 1.50 kOhm | 0.64 kOhm | schematic (switch bench) |
+| ota_open_loop_hd3 (0.2 V per side) | -50 dB or less | -64.2 dB | -61.5 dB | -64.9 dB | extracted core |
+| cm_step_overshoot (20 mV on vcm) | 10 % or less | 2.8 % | 1.7 % | 4.5 % | extracted core |
+| cm_step_settling (to 1 %) | 1 us or less | 0.56 us | 0.49 us | 0.57 us | extracted core |
+| sensor_cm_low_output_cm (0.57 V) | within ±15 mV | -2.3 mV | -3.8 mV | -1.3 mV | extracted core |
+| sensor_cm_high_output_cm (0.75 V) | within ±15 mV | 1.9 mV | 3.6 mV | 1.7 mV | extracted core |
+| sensor_cm_low_gain_error_g2, _g8 | within ±2 % | -0.28, -0.74 % | -0.18, -0.46 % | -0.44, -1.18 % | extracted core |
+| sensor_cm_high_gain_error_g2, _g8 | within ±2 % | -0.29, -0.79 % | -0.21, -0.57 % | -0.45, -1.22 % | extracted core |
 
-The gain-control logic, its flow rows, the Verilog-A model and the drawn core are not built yet.
-They stand in `signoff/pending` with the reasons, and the sign-off ends in SIGNOFF OPEN until they
-are done. The noise figure is from `.noise` with the ADC switch held closed; ngspice has no
-periodic noise analysis, so the noise of the clocked circuit is an estimate from it.
+`signoff run signoff/sahla_core.toml` judges the drawn core alone: zero DRC errors in KLayout
+and Magic, an LVS match, 398.8 fF of extracted wiring, an area of 1406.8 um², and the
+bulk-driven mirror's current ratio at 70 C (row mirror_ratio, 0.95 to 1.05), 1.017 at tt and
+ss_cold and 1.018 at ff_hot on the extraction (1.017 on the schematic at tt).
+
+The rows that moved with the extraction are below, at their worst corner, against a run of the
+same configuration with sahla_core simulated from its schematic, which has no wire loads. The
+other rows moved by less than 1 % or, for the output common-mode rows, by 0.11 mV or less.
+
+| row | corner | schematic core | extracted core |
+|---|---|---|---|
+| junction_current | ss_cold | 0.032 % | 0.0069 % |
+| output_cm_mismatch | tt, 3 sigma | -7.5 mV | -6.2 mV |
+| gain_error_g8_mismatch | tt, 3 sigma | -1.21 % | -1.12 % |
+| offset_sigma | tt | 1.23 mV | 1.47 mV |
+| dm_phase_margin | ff_hot | 70.6 | 68.9 |
+| cm_phase_margin | ff_hot | 67.8 | 65.3 |
+| cm_step_overshoot | ff_hot | 3.1 % | 4.5 % |
+| startup | ss_cold | 1.55 us | 1.63 us |
+| cm_step_settling | ff_hot | 0.52 us | 0.57 us |
+| dm_step_ringing | ff_hot | 0.008 % | 0.028 % |
+
+The mismatch figures move because the extraction splits each pair into its fingers, each with
+a mismatch draw of its own, so the 20 samples fall differently. The junction figure follows the
+mirror's source junctions: the extraction carries their drawn areas and perimeters (24 um² and
+175 um for the three devices on nw), while the schematic carries the estimate from nf in its
+size lines, which reads higher. The phase margins fall with the wiring capacitance on the
+first-stage outputs (about 55 fF each).
+
+The same rows at four crossings beyond the corners (slow and cold at high supply, fast and hot
+at low supply, and passives against transistors both ways) are in doc/crossings.rst, made by
+`make crossings`. Every row with a bench is met there.
+
+The gain-control logic, its flow rows and the Verilog-A model are not built yet. They stand in
+`signoff/pending` with the reasons, and the sign-off ends in SIGNOFF OPEN until they are done.
+The noise figure is from `.noise` with the ADC switch held closed; ngspice has no periodic noise
+analysis, so the noise of the clocked circuit is an estimate from it.
+
+## Layout
+
+sahla_core is drawn by a short Magic Tcl script (layout/sahla_core.tcl) that places the kit's
+devices and wires them by hand. The OTA pair (left) and the error pair (right) are each two rows
+of two-finger units in common centroid (ABBAABBA over BAABBAAB) with a dummy finger at both ends
+of every row, inside substrate rings on vss. Above them the four mirror devices sit in wells of
+their own, M3 M7 M8 M4 from left to right, point-symmetric about the cell centre, each ringed by
+its n-tap and ended by poly dummies. The wells of M3, M7 and M4 are strapped to nw and that of
+M8 to its own drain. The cell is 56.2 x 25.0 um.
+
+![sahla_core layout](doc/sahla_core_layout.png)
+
+The picture is made by `make layout-plot` (layout/plot.py, with KLayout's Python module).
+
+## Planted faults
+
+Each is a patch applied to a copy of the project by signoff, and each must fail its check.
+
+| fault | slip | configuration | caught by |
+|---|---|---|---|
+| wells_to_vdd | the mirror wells tied to vdd instead of the diode node | sahla.toml | output_cm: 525 to 649 mV off |
+| clamp_open | the start-up clamp's gates left on vss | sahla.toml | startup: 40 us at ss_cold |
+| dummy_well_on_nw | the dummy diode's well drawn with the strap of the other mirror wells | sahla_core.toml | lvs |
 
 ## Use
 
 ```
-make          # netlists of the xschem leaf cells into build/netlist
-make sim      # the whole-circuit function bench at tt, printing its figures
-make check    # pytest, then signoff run on every configuration in signoff/
+make               # netlists of the xschem leaf cells into build/netlist
+make layout        # the drawn sahla_core into build/layout/sahla_core.gds (Magic)
+make layout-plot   # doc/sahla_core_layout.png from that GDS (KLayout)
+make sim           # the whole-circuit function bench at tt, printing its figures
+make check         # pytest, then signoff run on every configuration in signoff/
+make crossings     # every row at the four crossings, into doc/crossings.rst (outside CI)
 ```
 
-`make check` is what `.ci/run` calls; a whole run takes about 35 s on 8 cores (20 s of it the
-sign-off). The project needs these tools, which are not installed by the project:
+`make check` is what `.ci/run` calls; a whole run takes about 80 s on 8 cores, most of it the
+sign-off of signoff/sahla.toml. The project needs these tools, which are not installed by the
+project:
 
 | tool | use |
 |---|---|
 | signoff | the sign-off command; only a last line of SIGNOFF PASS is signed off |
 | ngspice | every bench, run by signoff |
 | xschem | netlists of the leaf cells |
-| SKY130 (sky130A under `$PDK_ROOT`) | devices, models and xschem symbols |
+| Magic | the layout script; with netgen, the extraction and LVS that signoff runs |
+| netgen | LVS, run by signoff |
+| KLayout | DRC, run by signoff, and the layout picture (its Python module) |
+| SKY130 (sky130A under `$PDK_ROOT`) | devices, models, xschem symbols and the Magic technology |
 
 Python 3 with numpy and pytest runs the measurement code (`measure/`), which the benches call
-after ngspice to compute THD, integrated noise, settling, ringing and sample errors.
+after ngspice to compute THD, integrated noise, settling, overshoot, ringing and sample errors.
 
 ## Files
 
@@ -103,9 +183,11 @@ after ngspice to compute THD, integrated noise, settling, ringing and sample err
 | spice/ | sahla_amp (the blocks with each probe pair brought out) and sahla (the product, which joins the pairs) |
 | benches/ | ngspice decks, one per bench, and the ADC load (adc_load.spice) |
 | measure/ | measurement code used as the benches' post scripts |
+| layout/ | the Magic script of sahla_core, its make rules and the plot script |
 | tests/ | pytest tests of the measurement code; tests/faults holds the planted faults |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review |
+| signoff/ | the configurations (sahla.toml for every locked row, sahla_core.toml for the drawn core), the locked limits and the pending list |
+| crossings/ | the configuration of the crossings and the script that writes doc/crossings.rst |
+| doc/ | design notes, the design review, the crossings table and the layout picture |
 
 `tests/cases/rlc_step.txt` and `tests/cases/divider_noise.txt` are written by ngspice from
 `tests/cases/ngspice_cases.sp` (`make cases`).
