@@ -42,4 +42,5 @@ cases:
 
 clean:
 	rm -rf build
+
 include layout/layout.mk

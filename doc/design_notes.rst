@@ -104,7 +104,9 @@ ideal tail source in place of the tail the dc gain reads +3745 (phase 0), as for
 negative loop. With the sense node held at a fixed voltage the outputs latch at vss, which is the
 second stable state that the start-up clamp covers; with the ideal tail they follow the sense
 node with high gain instead. Closed, the loop is stable, because its dc gain stays above 1 by 31 dB or more at every
-corner, and the phase margins of the loop bench hold. The figures come from design runs of the
+corner, and the phase margins of the loop bench hold. The modest dc gain shows in the output
+common mode's answer to a change of vcm: a 20 mV step moves it by 19.4 mV at tt and 19.65 mV at
+ff_hot, settled within 2 us and unchanged to 60 us (the step bench run to 60 us). The figures come from design runs of the
 loop bench at the extracted core that are not kept in the project.
 
 Current-source headroom
