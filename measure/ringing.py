@@ -1,7 +1,8 @@
 import numpy as np
 
-from measure import ArgumentParser, MeasureError, run
-from measure.wrdata import at, read
+from measure import ArgumentParser, run
+from measure.step import progress
+from measure.wrdata import read
 
 
 def first_peak(progress, step, tolerance):
@@ -20,22 +21,13 @@ def first_peak(progress, step, tolerance):
 
 def ringing(time, values, step_at):
     """Largest swing back past the final value after the first peak, in % of the step."""
-    if not time[0] <= step_at < time[-1]:
-        raise MeasureError(f"instant {step_at:g} is outside the data ({time[0]:g} to {time[-1]:g})")
-    initial = at(time, values, step_at)
-    final = values[-1]
-    step = final - initial
-    if step == 0 or abs(step) < 1e-6 * np.max(np.abs(values)):
-        raise MeasureError(f"the step of {step:g} is too small to measure")
-
-    # progress toward the final value, so a falling step reads like a rising one
-    after = values[time > step_at]
-    progress = np.concatenate(([0.0], (after - initial) * np.sign(step)))
-    peak = first_peak(progress, abs(step), 1e-4 * abs(step))
+    step, _, way = progress(time, values, step_at)
+    way = np.concatenate(([0.0], way))
+    peak = first_peak(way, step, 1e-4 * step)
     if peak is None:
         return 0.0
-    swing = abs(step) - np.min(progress[peak:])
-    return max(swing, 0.0) / abs(step) * 100
+    swing = step - np.min(way[peak:])
+    return max(swing, 0.0) / step * 100
 
 
 def main(argv):

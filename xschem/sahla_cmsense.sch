@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {sense resistors: 500 kOhm each, so the outputs see far less load than the feedback string} 0 -160 0 0 0.3 0.3 {}
-T {sense capacitors: 1 pF across each, seven times the error-pair gate, so the divider stays near flat above its 0.3 MHz corner} 0 -130 0 0 0.3 0.3 {}
+T {sense capacitors: 1 pF across each, the two together seven times the error-pair gate, so the divider stays near flat above its 0.3 MHz corner} 0 -130 0 0 0.3 0.3 {}
 T {reference network: the same resistors and capacitors from vcm to the error pair's reference gate, so a step on vcm meets the divider the outputs meet} 800 -130 0 0 0.3 0.3 {}
 T {estimated wire loads} 600 -160 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -40 0 0 {name=p1 lab=outp}
