@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 .PHONY: all netlist sim check test signoff crossings cases clean
 
-all: netlist
+all: netlist logic cosim layout model
 
 netlist: $(NETLISTS)
 
@@ -28,7 +28,7 @@ signoff: netlist
 		signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: all test signoff
 
 # the four crossings beyond the sign-off corners, outside CI
 crossings: netlist layout
@@ -44,3 +44,7 @@ clean:
 	rm -rf build
 
 include layout/layout.mk
+include rtl/rtl.mk
+include flow/flow.mk
+include model/model.mk
+include datasheet/datasheet.mk

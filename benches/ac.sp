@@ -34,6 +34,8 @@ xadcn voutn samplen vref vdig 0 0 vdig vdig 0 adc_side
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save voutp voutn
 
 ac dec 20 1k 10meg
@@ -45,11 +47,16 @@ let bw_g8_khz = bw8/1k
 let gain_error_g8_pct = 100*(gain8_1k/8-1)
 echo "gain_error_g8_pct = $&gain_error_g8_pct"
 echo "bw_g8_khz = $&bw_g8_khz"
+let phase8 = 180/pi*cph(v(voutp)-v(voutn))
+wrdata ac_g8.txt response8 phase8
 
 alterparam gain8=0
 reset
-ac lin 1 1k 1k
-let gain2_1k = mag(v(voutp)-v(voutn))
+ac dec 20 1k 10meg
+let response2 = mag(v(voutp)-v(voutn))
+meas ac gain2_1k find response2 at=1k
+let phase2 = 180/pi*cph(v(voutp)-v(voutn))
+wrdata ac_g2.txt response2 phase2
 let gain_error_g2_pct = 100*(gain2_1k/2-1)
 
 echo "gain_error_g2_pct = $&gain_error_g2_pct"

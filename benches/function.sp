@@ -1,9 +1,10 @@
-whole circuit with the ADC running, sensor levels and one gain change
+whole circuit with the ADC running, sensor levels and a gain change by the gain-control logic
 .include $ROOT/spice/sahla_amp.spice
 .include $ROOT/spice/sahla.spice
 .include $ROOT/benches/adc_load.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param period=3.90625u clock=0.9375u
+.param period=3.90625u clock=0.9375u tick=244.140625n
 
 xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel8 sahla
 
@@ -23,35 +24,48 @@ vcommon common 0 0.6
 rsensorp sourcep vinp 500
 rsensorn sourcen vinn 500
 
-* gain 2 to 8 at 49.8 us, make before break
-vsel2 select2 0 pwl(0 {vdig} 49.9125u {vdig} 49.9175u 0)
-vsel8 select8 0 pwl(0 0 49.8125u 0 49.8175u {vdig})
-rsel2 select2 sel2 1k
-rsel8 select8 sel8 1k
+* gain-control logic on the conversion clock, 16 ticks a conversion, released from reset at 0.5 us
+* the gain pin asks for gain 8 at 49.8 us, while the ADC converts
+vtick tick 0 pulse(0 {vdig} 0 2n 2n {tick/2-2n} {tick})
+vreset reset 0 pwl(0 0 0.5u 0 0.502u {vdig})
+vgain gain 0 pwl(0 0 49.8u 0 49.802u {vdig})
+alogicin [tick reset gain] [logictick logicreset logicgain] logic_input
+acontrol [logictick logicreset logicgain] [logicsel2 logicsel8 logicready] gainctl
+alogicout [logicsel2 logicsel8 logicready] [drive2 drive8 ready] logic_output
+.model logic_input adc_bridge in_low={vdig/2} in_high={vdig/2}
+.model gainctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/gainctl_cosim.vvp"]
+.model logic_output dac_bridge out_low=0 out_high={vdig} t_rise=1n t_fall=1n
+
+* the logic's output buffers give the selects their edges
+xbuffer2 drive2 0 0 vdig vdig sel2 sky130_fd_sc_hd__buf_2
+xbuffer8 drive8 0 0 vdig vdig sel8 sky130_fd_sc_hd__buf_2
 
 * adc inputs at 256 kS/s, reset to vcm while holding
-xadcp voutp samplep vref track trackb reset resetb vdig 0 adc_side
-xadcn voutn samplen vref track trackb reset resetb vdig 0 adc_side
+xadcp voutp samplep vref track trackb adcreset adcresetb vdig 0 adc_side
+xadcn voutn samplen vref track trackb adcreset adcresetb vdig 0 adc_side
 
 * track opens 1.948 us into each period
 vtrack trackdrive 0 pulse(0 {vdig} {clock} 2n 2n 1.946u {period})
 vtrackb trackbdrive 0 pulse({vdig} 0 {clock} 2n 2n 1.946u {period})
-vreset resetdrive 0 pulse(0 {vdig} {clock+2u} 2n 2n 1.846u {period})
+vreset2 resetdrive 0 pulse(0 {vdig} {clock+2u} 2n 2n 1.846u {period})
 vresetb resetbdrive 0 pulse({vdig} 0 {clock+2u} 2n 2n 1.846u {period})
 rtrack trackdrive track 50
 rtrackb trackbdrive trackb 50
-rreset resetdrive reset 50
-rresetb resetbdrive resetb 50
+rreset resetdrive adcreset 50
+rresetb resetbdrive adcresetb 50
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save samplep samplen sensor select8 vdig
+save samplep samplen sensor gain ready vdig
 
 tran 10n 93u 0 10n
 let sample = v(samplep)-v(samplen)
-let expect = (2+6*(v(select8) gt v(vdig)/2))*v(sensor)
-wrdata function.txt sample expect
+let settled = v(ready) gt v(vdig)/2
+* the gain that the pin asks for; samples during the change are left out by ready
+let gain8 = v(gain) gt v(vdig)/2
+let expect = (2+6*gain8)*v(sensor)
+wrdata function.txt sample expect settled
 .endc
 .end

@@ -158,6 +158,29 @@ Drawing the core
   30 fF of extra capacitance on each tail node, which the whole-circuit rows include. The drawing
   was left as it is.
 
+Gain-control logic
+------------------
+
+- Icarus 13 drops an ``output`` argument of a task when it is bound to an array element with a
+  variable index and the task waits on time. A small case returned 0 where 3 was due, and the
+  first bench run counted no clock edges at all. The bench now takes such results through local
+  variables.
+- The first bench run reported 20 overlaps that ended on the old select. A reset pulse of one
+  clock had fallen between two checks, so the checker never saw reset low and still expected the
+  change in progress. The checker now latches every reset assertion between two checks.
+- ngspice's d_cosim maps the first node of an instance's vector to the top bit of the Verilog
+  port. With the wrapper's bits in the natural order, the clock landed on the gain input, the
+  logic never started a change, and the ready node carried sel2. benches/gainctl_cosim.sv now names
+  each bit in that order.
+
+The flow
+--------
+
+OpenROAD's own DRC check found 171 violations (shorts, spacing and minimum area) when it ran
+after parasitic extraction in the same session, because the extraction splits the routed wires
+that the check reads. The same database checks clean when the check runs first, and the router's
+log ends with none, so flow/report.tcl checks DRC and antennas before it extracts.
+
 Benches
 -------
 

@@ -2,10 +2,14 @@ Design review
 =============
 
 The plan was reviewed by reading it against the specification and the locked limits, once before
-design work, once more afterwards (cases 8 and 9), and once after reading the waveforms of the
-closed design (cases 10 to 12). The table keeps each fault that was shown, the fix in the design,
-and the run that covers it. Every figure below comes from ``signoff run signoff/sahla.toml``
-with the drawn sahla_core extracted and the other cells from their schematics.
+design work, once more afterwards (cases 8 and 9) and once after reading the waveforms of the
+closed design (cases 10 to 12). The gain-control logic and the benches that run it through d_cosim
+were read and simulated against the same requirements after they were built (cases 13 to 16). The
+table keeps each fault that was shown, the fix in the design, and the run that covers it. Every
+figure below comes from ``signoff run signoff/sahla.toml`` with the drawn sahla_core extracted and
+the other cells from their schematics, except the failing cases of 13 to 16, which come from
+``signoff sim`` runs at tt on the same netlists, of the benches as they then were and of variants
+of them (another sensor level, a mutated copy of the logic).
 
 .. list-table::
    :header-rows: 1
@@ -118,3 +122,35 @@ with the drawn sahla_core extracted and the other cells from their schematics.
      - None. The closed loop is stable while its dc gain stays above 1, which it does by 31 dB or
        more at every corner, and the start-up clamp covers the latched state (case 4).
      - Rows cm_phase_margin and startup. The design notes give the dc loop gains.
+   * - 13
+     - The whole-circuit bench took the largest differential output from the gain pin's change to
+       the next sensor level. The taps change inside the ADC's reset phase, so the figure read
+       the track phase's normal overshoot (0.326 V, 71 ns after track opened), and with the
+       sensor at gain 8's full scale a correct circuit read 0.408 V and failed 0.4 V.
+     - minor
+     - The excursion is taken in the gain-change bench with the ADC switch closed and the sensor
+       at 50 mV, from the pin's change to ready, past the final value in % of full scale.
+     - Row gain_change_overshoot (1 % or less), bench gainchange, every corner.
+   * - 14
+     - Both whole-circuit benches took the expected gain from the logic's own selects. A logic
+       that swapped the selects at the end of the overlap kept gain 2 when the pin asked for 8
+       and still read 0.13 % in the function bench.
+     - minor
+     - The function bench takes the expected gain from the gain pin, and the gain-change bench
+       holds the gain after each change to 2 %.
+     - Rows function, gain_change_gain_error_g8 and gain_change_gain_error_g2.
+   * - 15
+     - The logic bench passed OVERLAP and SETTLE to the logic, while d_cosim, the reset test and
+       the flow build the RTL's defaults. A default of SETTLE = 4 passed every row, with ready
+       0.98 us after the old tap's release instead of 3.9 us.
+     - minor
+     - The bench builds the logic with its defaults and keeps the counts only on the reference
+       model. The same change now gives 68849 failures.
+     - Row logic_bench.
+   * - 16
+     - The gain-change margin was the later ready less the later settling, taken over the two
+       changes apart, which can hide the worse change by the difference of their ready delays
+       (9.8 ns here).
+     - minor
+     - The margin is ready less settling for each change, and the row takes the smaller.
+     - Row gain_change_settling.

@@ -14,8 +14,19 @@ def steady(time, expected, instant, window, value):
     return np.max(np.abs(span - value)) <= STEADY
 
 
-def sample_error(time, sampled, expected, start, period, phase, count, window, full_scale):
-    """Worst error in % of full scale, the number of samples counted and the worst instant."""
+def held_ready(time, ready, instant, window):
+    """True when ready stays above one half over [instant - window, instant]."""
+    inside = (time >= instant - window) & (time <= instant)
+    ends = at(time, ready, [instant - window, instant], what="ready window start")
+    return np.min(np.concatenate((ready[inside], ends))) > 0.5
+
+
+def sample_error(time, sampled, expected, start, period, phase, count, window, full_scale,
+                 ready=None):
+    """Worst error in % of full scale, the number of samples counted and the worst instant.
+
+    With ready given, a sample counts only where ready has also stayed high over the window.
+    """
     if window < 0:
         raise MeasureError("the settle window must not be negative")
     if full_scale <= 0:
@@ -23,6 +34,8 @@ def sample_error(time, sampled, expected, start, period, phase, count, window, f
     instants, samples = sample(time, sampled, start, period, phase, count)
     targets = at(time, expected, instants)
     counted = [k for k in range(count) if steady(time, expected, instants[k], window, targets[k])]
+    if ready is not None:
+        counted = [k for k in counted if held_ready(time, ready, instants[k], window)]
     if len(counted) < 4:
         raise MeasureError(f"only {len(counted)} samples fall where the expected output is steady")
 
@@ -42,12 +55,15 @@ def main(argv):
     parser.add_argument("--count", type=int, required=True)
     parser.add_argument("--settle", type=float, required=True)
     parser.add_argument("--full-scale", type=float, required=True)
+    parser.add_argument("--ready")
     parser.add_argument("--name", required=True)
     args = parser.parse_args(argv)
 
-    time, sampled, expected = read(args.file, ["time", args.sample, args.expect])
+    columns = ["time", args.sample, args.expect] + ([args.ready] if args.ready else [])
+    time, sampled, expected, *ready = read(args.file, columns)
     error, counted, instant = sample_error(time, sampled, expected, args.start, args.period,
-                                           args.phase, args.count, args.settle, args.full_scale)
+                                           args.phase, args.count, args.settle, args.full_scale,
+                                           ready[0] if ready else None)
     return [(args.name, error), ("counted_samples", counted), ("worst_time_us", instant * 1e6)]
 
 

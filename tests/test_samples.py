@@ -108,3 +108,44 @@ def test_missing_expect_column(tmp_path):
                      "--start", 20e-6, "--period", 10e-6, "--phase", 2e-6, "--count", 8, "--settle", 5e-6,
                      "--full-scale", 0.8, "--name", "error_pct")
     assert_fails(result)
+
+
+def ready_file(path, rise):
+    """Samples 0.4 mV off, but 50 mV off while ready is low (until rise)."""
+    expected = np.full(TIME.size, 0.3)
+    ready = (TIME >= rise).astype(float)
+    sampled = expected + 0.4e-3 + 50e-3 * (1 - ready)
+    return write_wrdata(path, {"time": TIME, "v(sample)": sampled, "v(expect)": expected,
+                               "ready": ready})
+
+
+@pytest.mark.parametrize("rise, counted", [(36.9e-6, 6), (37.1e-6, 5)])
+def test_ready_window(tmp_path, rise, counted):
+    # samples at 22..92 us with a 5 us window: the 42 us one needs ready from 37 us on
+    path = ready_file(tmp_path / "run.txt", rise)
+    result = measure(path, ready="ready")
+    assert result["counted_samples"] == counted
+    assert result["error_pct"] == pytest.approx(0.05, rel=1e-6)
+
+
+def test_ready_ignored_without_option(tmp_path):
+    result = measure(ready_file(tmp_path / "run.txt", 37e-6))
+    assert result["error_pct"] == pytest.approx(50.4e-3 / 0.8 * 100, rel=1e-6)
+    assert result["worst_time_us"] == pytest.approx(22, abs=1e-6)
+
+
+def test_ready_that_falls_again(tmp_path):
+    # a pulse of ready low at 71 us takes out the 72 us sample and no other (5 us windows)
+    path = tmp_path / "run.txt"
+    ready = ((TIME < 70.5e-6) | (TIME > 71.5e-6)).astype(float)
+    write_wrdata(path, {"time": TIME, "v(sample)": np.full(TIME.size, 0.3004),
+                        "v(expect)": np.full(TIME.size, 0.3), "ready": ready})
+    assert measure(path, ready="ready")["counted_samples"] == 7
+
+
+def test_missing_ready_column(tmp_path):
+    path = run_file(tmp_path / "run.txt", rising)
+    result = command("samples", path, "--sample", "v(sample)", "--expect", "v(expect)", "--ready", "ready",
+                     "--start", 20e-6, "--period", 10e-6, "--phase", 2e-6, "--count", 8, "--settle", 5e-6,
+                     "--full-scale", 0.8, "--name", "error_pct")
+    assert_fails(result)

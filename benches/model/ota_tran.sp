@@ -1,0 +1,67 @@
+open-loop distortion and large-step slew of the OTA
+.include $ROOT/spice/sahla_ota.spice
+.include $ROOT/benches/adc_load.spice
+
+* the loop is closed through the inductors at dc and open at the signal frequency; a resistive
+* servo, as in the ac bench, made the step fifteen times slower at ff_hot
+
+.param stepsize=0
+
+xota vdd vss ibias vcm inp inn voutp voutn sahla_ota
+
+* next stage: feedback strings at gain 8 to the resting sensor, and the held ADC capacitors
+xfeedbackp sensorp voutn tapp g2 g2b g8 g8b vdd vss sahla_feedback
+xfeedbackn sensorn voutp tapn g2 g2b g8 g8b vdd vss sahla_feedback
+xswitch vdig vss sel2 sel8 g2 g2b g8 g8b sahla_switch
+xadcp voutp samplep vcm vdig vss vss vdig vdig vss adc_side
+xadcn voutn samplen vcm vdig vss vss vdig vdig vss adc_side
+rsensorp sensorp sensor 500
+rsensorn sensorn sensor 500
+vsensor sensor vss 0.6
+
+lservop tapp inp 1e6
+lservon tapn inn 1e6
+cdrivep inp drivep 1
+cdriven inn driven 1
+vdrivep drivep stepped dc 0 ac 0.5 sin(0 0 20k)
+vstep stepped vss pwl(0 0 1u 0 1.002u {-stepsize} 6u {-stepsize} 6.002u {stepsize})
+edriven driven vss drivep vss -1
+
+vdd vdd vss {vdd}
+vvss vss 0 0
+vdig vdig vss {vdig}
+iref vdd ibias 5u
+vcm vcm vss 0.6
+rsel2 sel2 vss 1k
+rsel8 sel8 vdig 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save voutp voutn
+
+* 0.2 V a side at 20 kHz
+ac lin 1 20k 20k
+let gain = mag(v(voutp)-v(voutn))
+let amplitude = 0.2/gain
+alter @vdrivep[sin] = [ 0 $&amplitude 20k ]
+
+* the window opens at 140 us, six time constants of the open-loop pole near 7 kHz, because the
+* start transient of that pole would otherwise leak into every bin of the spectrum
+tran 20n 390u 0 50n
+
+* even time steps, since ngspice repeats a time point where it cuts a step
+linearize v(voutp) v(voutn)
+let vout = v(voutp)-v(voutn)
+wrdata ota_sine.txt vout
+
+* 0.3 V differential steps down at 1 us and up at 6 us, past full steering of the input pair
+alterparam stepsize=0.15
+reset
+tran 2n 12u 0 5n
+linearize v(voutp) v(voutn)
+let vout = v(voutp)-v(voutn)
+wrdata ota_step.txt vout
+.endc
+.end

@@ -1,0 +1,168 @@
+SAHLA programmable-gain amplifier
+=================================
+
+SAHLA is a fully differential programmable-gain amplifier for a sensor readout chip on SKY130.
+It runs from a 1.2 V rail, takes a 1 kOhm differential sensor biased near 0.6 V, and drives the
+2 pF sampling capacitors of a SAR ADC with a gain of 2 or 8. The output common mode follows the
+vcm pin through a common-mode loop whose error amplifier is loaded by a bulk-driven PMOS current
+mirror, which keeps the loop working at 1.14 V without the threshold voltage that a gate-driven
+mirror would cost. The gain-control logic sahla_gainctl runs on the ADC's conversion clock and
+changes the feedback taps make-before-break.
+
+Function
+--------
+
+The amplifier is inverting. Each side has one res_high_po string from the sensor to the opposite
+output, and a transmission gate connects one of its two taps to the OTA input. Tap A gives a gain
+of 8 and tap B a gain of 2, both from the sensor's open-circuit voltage, so the sensor's own
+500 Ohm per leg is part of the gain::
+
+   voutp - voutn = gain x (vinp - vinn at the sensor's open-circuit voltage)
+
+The OTA is a two-stage Miller amplifier with an nfet_01v8_lvt input pair. The tap switches carry
+only gate current, so their on-resistance sets neither the gain nor the distortion. The switch
+drivers run from vdig.
+
+Pins
+----
+
+==============  =========  ==============================================================
+pin             direction  function
+==============  =========  ==============================================================
+vdd, vss        supply     analog rail and ground
+vdig            supply     logic supply of the switch drivers and of sahla_gainctl
+ibias           input      reference current into the IP
+vcm             input      output common-mode reference
+vinp, vinn      input      from the sensor
+voutp, voutn    output     to the ADC
+sel2, sel8      input      tap selects at vdig level, active high, from sahla_gainctl
+==============  =========  ==============================================================
+
+Gain-control logic
+~~~~~~~~~~~~~~~~~~
+
+sahla_gainctl (rtl/sahla_gainctl.sv) is synthesised to sky130_fd_sc_hd cells and runs from vdig.
+
+==========  =========  ================================================================
+port        direction  function
+==========  =========  ================================================================
+clock       input      the ADC's conversion clock, 4.096 MHz (16 clocks a conversion)
+reset_n     input      active low, asserts at once, released through two register stages
+gain        input      asynchronous gain pin, 0 for gain 2 and 1 for gain 8
+sel2        output     to sel2 of the amplifier, high at reset
+sel8        output     to sel8 of the amplifier
+ready       output     high once the selected tap has settled
+==========  =========  ================================================================
+
+A change on the gain pin passes two synchroniser stages and must then be seen on two successive
+clock edges, so a pulse shorter than one clock period never changes the gain. Both selects are
+then high for OVERLAP clocks, the old one goes low, and ready rises SETTLE clocks later. A
+change asked for during the overlap is taken up when the overlap ends, and a change during the
+settle count restarts the change. Reset puts the amplifier at gain 2 with ready low until the
+first settle count ends.
+
+=================================================  ==========================================
+interval                                           clocks (OVERLAP = 2, SETTLE = 16)
+=================================================  ==========================================
+gain pin change to both selects high               4 to 5, by the pin's phase to the clock
+both selects high                                  2
+old select low to ready                            16
+reset release to ready                             18
+pin pulse rejected at every phase                  up to 1 clock period
+pin pulse taken at every phase                     2 clock periods or longer
+=================================================  ==========================================
+
+Operating conditions
+--------------------
+
+=====================================  ========  ========  ========  =====
+condition                              min       typ       max       unit
+=====================================  ========  ========  ========  =====
+vdd                                    1.14      1.2       1.26      V
+vdig                                   1.6       1.8       1.95      V
+temperature                            0                   70        C
+ibias                                            5                   uA
+vcm                                              0.6                 V
+sensor common mode                     0.57      0.6       0.75      V
+sensor resistance, differential                  1                   kOhm
+input, differential, gain 2            -0.2                0.2       V
+input, differential, gain 8            -0.05               0.05      V
+load per side, through the ADC switch            2                   pF
+=====================================  ========  ========  ========  =====
+
+The full scale of the ADC is 0.8 V peak to peak, differential, so each output swings from 0.4
+to 0.8 V. Below a sensor common mode of 0.57 V the taps pull the OTA tail out of saturation at
+the slow corner and the output common mode falls fast (the README gives the figures).
+
+Electrical characteristics
+--------------------------
+
+.. include:: characteristics.rst
+
+The table is generated by ``make datasheet`` (datasheet/generate.py) from the values of the last
+``signoff run signoff/sahla.toml``. Min and max are the extremes over the corners tt (1.2 V,
+27 C), ss_cold (ss, 1.14 V, 0 C, passives high) and ff_hot (ff, 1.26 V, 70 C, passives low),
+and typ is tt. For a mismatch row, min and max are the mean minus and plus 3 sigma of 20 seeded
+samples at tt, or the least and greatest sample where the row holds every sample. "extracted"
+means the whole amplifier with the drawn sahla_core extracted (capacitance only) and the other
+cells from their schematics, and "model" means the Verilog-A model closed by the real feedback
+cells and ADC load. The noise is from .noise with the ADC switch held closed. ngspice has no
+periodic noise analysis, so the noise of the clocked circuit is an estimate from it.
+
+Overload recovery
+~~~~~~~~~~~~~~~~~
+
+At gain 8 the sensor is held at twice full scale (0.1 V) of each sign for 10 us and then
+released (benches/overload.sp, ADC switch closed). The differential output clips near 0.79 V,
+the output common mode stays within a few millivolts of vcm, and the output is back within 1 %
+of full scale well inside one conversion (row overload_recovery).
+
+Sensor common-mode range
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain errors and the output common mode hold their limits with the sensor biased anywhere
+from 0.57 to 0.75 V (benches/cmrange.sp, the sensor_cm rows of the table).
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+Ripple on vdd at 10 kHz reaches the differential output only through asymmetry, so the
+differential rejection is given over 20 mismatch samples (row psrr_mismatch). At the nominal
+netlist it reads far higher, set only by the asymmetry of the extracted core. The common-mode
+output follows the ripple with the attenuation of row psrr_common_mode (benches/psrr.sp).
+
+Gain change
+~~~~~~~~~~~
+
+With the logic driving sel2 and sel8 through d_cosim (Icarus) and the kit's buffers, the output
+settles to 0.1 % of full scale after each gain change well before ready rises (row
+gain_change_settling gives the margin, benches/gainchange.sp with the ADC switch closed). In the
+whole-circuit function bench the ADC keeps converting through the change, the output stays
+inside full scale (row gain_change_peak), and every sample from one conversion after ready on is
+within the error of row function.
+
+Typical curves
+--------------
+
+Each picture is generated by ``make datasheet`` (datasheet/generate.py) from ``signoff sim
+signoff/sahla.toml BENCH`` runs at the three corners, with the extracted core.
+
+.. image:: datasheet_response.png
+
+Closed-loop response at both gains (bench ac).
+
+.. image:: datasheet_noise.png
+
+Input-referred noise density at gain 8 (bench noise).
+
+.. image:: datasheet_step.png
+
+Differential step response at gain 2 (bench step, ADC switch closed).
+
+Layout
+------
+
+The OTA pair, its bulk-driven loads and the error pair (sahla_core) are drawn in common centroid
+with dummies, 56.2 by 25.0 um. The other cells are not drawn.
+
+.. image:: sahla_core_layout.png

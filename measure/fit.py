@@ -1,0 +1,203 @@
+import math
+
+import numpy as np
+
+from measure import MeasureError
+from measure.thd import distortion
+
+
+def _check(frequency, values, what):
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values)
+    if frequency.ndim != 1 or len(frequency) < 3 or values.shape != frequency.shape:
+        raise MeasureError(f"{what}: needs matching frequency and value vectors of 3 points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{what}: holds nan or inf")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{what}: frequency must be positive and increasing")
+    return frequency, values
+
+
+def _falls_to(frequency, magnitude, level, what):
+    """First frequency where a magnitude falls to a level, interpolated on log scales."""
+    below = np.flatnonzero(magnitude <= level)
+    if len(below) == 0:
+        raise MeasureError(f"{what}: the magnitude never falls to {level:g}")
+    i = below[0]
+    if i == 0:
+        raise MeasureError(f"{what}: the magnitude starts at {level:g} or below")
+    x = np.log(frequency[i - 1:i + 1])
+    y = np.log(magnitude[i - 1:i + 1])
+    return math.exp(x[0] + (math.log(level) - y[0]) * (x[1] - x[0]) / (y[1] - y[0]))
+
+
+def unity_frequency(frequency, response):
+    """Frequency where the magnitude first falls through 1."""
+    frequency, response = _check(frequency, response, "unity frequency")
+    return _falls_to(frequency, np.abs(response), 1, "unity frequency")
+
+
+def bandwidth(frequency, response):
+    """Frequency where the magnitude first falls 3 dB below its value at the lowest frequency."""
+    frequency, response = _check(frequency, response, "bandwidth")
+    magnitude = np.abs(response)
+    if magnitude[0] <= 0:
+        raise MeasureError("bandwidth: the response is zero at the lowest frequency")
+    return _falls_to(frequency, magnitude, magnitude[0] / math.sqrt(2), "bandwidth")
+
+
+def two_poles(frequency, response, high):
+    """Gain and two real poles (Hz) of gain / ((1 + jf/p1)(1 + jf/p2)), fitted up to high.
+
+    The gain is the magnitude at the lowest frequency, whose phase must be within a degree of 0.
+    1/H - 1/gain = b jf + c (jf)^2 is linear in b and c; weighting each point by |H| makes the
+    residual the relative error of H.
+    """
+    frequency, response = _check(frequency, response, "poles")
+    if abs(np.angle(response[0], deg=True)) > 1:
+        raise MeasureError(f"poles: the phase at {frequency[0]:g} Hz is {np.angle(response[0], deg=True):.2f}"
+                           " degrees, so the lowest frequency is not below the first pole")
+    gain = abs(response[0])
+    inside = frequency <= high
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError(f"poles: fewer than 4 points up to {high:g} Hz")
+    s = 1j * frequency[inside]
+    weight = np.abs(response[inside])
+    matrix = np.column_stack([s, s**2]) * weight[:, None]
+    target = (1 / response[inside] - 1 / gain) * weight
+    (b, c), *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                 np.concatenate([target.real, target.imag]), rcond=None)
+    # 1/p1 + 1/p2 and 1/(p1 p2)
+    total, product = b * gain, c * gain
+    discriminant = total**2 - 4 * product
+    if total <= 0 or product <= 0 or discriminant < 0:
+        raise MeasureError("poles: the response is not that of two real poles in the left half-plane")
+    root = math.sqrt(discriminant)
+    return gain, 2 / (total + root), 2 / (total - root)
+
+
+def capacitance(frequency, admittance, low, high):
+    """Mean capacitance Im(Y)/(2 pi f) of an admittance over low..high."""
+    frequency, admittance = _check(frequency, admittance, "capacitance")
+    inside = (frequency >= low) & (frequency <= high)
+    if not np.any(inside):
+        raise MeasureError(f"capacitance: no point from {low:g} to {high:g} Hz")
+    return float(np.mean(admittance.imag[inside] / (2 * np.pi * frequency[inside])))
+
+
+def plateau_resistance(frequency, impedance, low, high):
+    """Frequency within low..high where the phase of an impedance is nearest zero, and its real part there."""
+    frequency, impedance = _check(frequency, impedance, "resistance")
+    inside = np.flatnonzero((frequency >= low) & (frequency <= high))
+    if len(inside) == 0:
+        raise MeasureError(f"resistance: no point from {low:g} to {high:g} Hz")
+    best = inside[np.argmin(np.abs(np.angle(impedance[inside])))]
+    if impedance[best].real <= 0:
+        raise MeasureError("resistance: the impedance has no positive real part")
+    return float(frequency[best]), float(impedance[best].real)
+
+
+def resistance_at(frequency, impedance, point):
+    """Real part of an impedance at a frequency, interpolated on a log scale."""
+    frequency, impedance = _check(frequency, impedance, "resistance")
+    if not frequency[0] <= point <= frequency[-1]:
+        raise MeasureError(f"resistance: {point:g} Hz is outside the data")
+    value = float(np.interp(math.log(point), np.log(frequency), impedance.real))
+    if value <= 0:
+        raise MeasureError("resistance: the impedance has no positive real part")
+    return value
+
+
+def referred(frequency, output_density, gain_frequency, gain):
+    """Output noise density over the magnitude of a gain, interpolated on log scales."""
+    frequency, output_density = _check(frequency, output_density, "referred noise")
+    gain_frequency, gain = _check(gain_frequency, gain, "referred noise gain")
+    if frequency[0] < gain_frequency[0] or frequency[-1] > gain_frequency[-1]:
+        raise MeasureError("referred noise: the gain does not cover the noise frequencies")
+    magnitude = np.abs(gain)
+    if np.any(magnitude <= 0):
+        raise MeasureError("referred noise: the gain is zero somewhere")
+    log_gain = np.interp(np.log(frequency), np.log(gain_frequency), np.log(magnitude))
+    return output_density / np.exp(log_gain)
+
+
+def white_and_flicker(frequency, density, low, high):
+    """White level (V/sqrt(Hz)) and 1/f corner (Hz) of density^2 = white^2 (1 + corner/f) over low..high.
+
+    Each point is weighted by 1/density^2, so the fit holds the relative error of the power.
+    """
+    frequency, density = _check(frequency, density, "noise fit")
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"noise fit: fewer than 3 points from {low:g} to {high:g} Hz")
+    if np.any(density[inside] <= 0):
+        raise MeasureError("noise fit: the density must be positive")
+    power = density[inside] ** 2
+    matrix = np.column_stack([np.ones(len(power)), 1 / frequency[inside]]) / power[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones(len(power)), rcond=None)
+    if white <= 0 or flicker < 0:
+        raise MeasureError("noise fit: the density is not white noise plus 1/f noise")
+    return math.sqrt(white), flicker / white
+
+
+def slew_rate(time, values, start):
+    """Slope between 20 % and 80 % of the transition from the value at start to the last value."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.shape != time.shape or len(time) < 3:
+        raise MeasureError("slew: needs matching time and value vectors")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))) or np.any(np.diff(time) <= 0):
+        raise MeasureError("slew: time must increase and values be finite")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"slew: start {start:g} is outside the data")
+    after = time >= start
+    time, values = time[after], values[after]
+    first, last = np.interp(start, time, values), values[-1]
+    step = last - first
+    if step == 0:
+        raise MeasureError("slew: the output does not move")
+    progress = (values - first) / step
+    crossings = []
+    for level in (0.2, 0.8):
+        above = np.flatnonzero(progress >= level)
+        if len(above) == 0 or above[0] == 0:
+            raise MeasureError(f"slew: the output never passes {100 * level:.0f} % of its step")
+        i = above[0]
+        crossings.append(np.interp(level, progress[i - 1:i + 1], time[i - 1:i + 1]))
+    return 0.6 * abs(step) / (crossings[1] - crossings[0])
+
+
+def harmonic_phase(samples, cycles, harmonic):
+    """Phase (degrees) of a harmonic against that harmonic's multiple of the fundamental's phase."""
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    spectrum = np.fft.fft(samples)
+    fundamental = spectrum[cycles % count]
+    tone = spectrum[harmonic * cycles % count]
+    if fundamental == 0 or tone == 0:
+        raise MeasureError(f"harmonic {harmonic} or the fundamental is zero")
+    return float(np.angle(tone / fundamental**harmonic, deg=True))
+
+
+def cubic(samples, cycles):
+    """Coefficient k of y = x - k x^3 that gives the third harmonic of coherent samples.
+
+    The magnitude comes from HD3 and the fundamental, the sign from the third harmonic's phase:
+    a compressive term (k > 0) puts it opposite the fundamental's cube.
+    """
+    figures = dict(distortion(samples, cycles))
+    amplitude = figures["amplitude_vpp"] / 2
+    ratio = 10 ** (figures["hd3_db"] / 20)
+    phase = harmonic_phase(samples, cycles, 3)
+    sign = 1 if math.cos(math.radians(phase)) < 0 else -1
+    # x = X cos gives a fundamental X (1 - 3u) and a third harmonic -u X with u = k X^2 / 4
+    signed = sign * ratio
+    u = signed / (1 + 3 * signed)
+    return 4 * u * (1 - 3 * u) ** 2 / amplitude**2, figures["hd3_db"], phase
+
+
+def dynamic_range(full_scale_vpp, noise_rms):
+    """Full-scale sine (rms) over the rms noise, in dB."""
+    if not full_scale_vpp > 0 or not noise_rms > 0:
+        raise MeasureError("dynamic range: full scale and noise must be positive")
+    return 20 * math.log10(full_scale_vpp / (2 * math.sqrt(2)) / noise_rms)

@@ -1,0 +1,13 @@
+OPENVAF ?= openvaf
+
+.PHONY: model model-sweeps
+
+model: build/model/sahla_ota.osdi
+
+build/model/sahla_ota.osdi: model/sahla_ota.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
+
+# THD against amplitude, frequency and gain on the model at tt, into build/model/thd_sweep.csv (outside CI)
+model-sweeps: netlist layout
+	signoff sim signoff/sahla.toml model_sweeps --corner tt

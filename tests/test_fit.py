@@ -1,0 +1,204 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure import fit
+
+FREQUENCY = np.logspace(0, 9, 181)
+GAIN, POLE1, POLE2 = 1244.6, 6.85e3, 14e6
+
+
+def two_pole(frequency, gain=GAIN, first=POLE1, second=POLE2):
+    return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def test_two_poles():
+    result = fit.two_poles(FREQUENCY, two_pole(FREQUENCY), 10e6)
+    assert result == pytest.approx((GAIN, POLE1, POLE2), rel=1e-6)
+
+
+def test_two_poles_other_values():
+    result = fit.two_poles(FREQUENCY, two_pole(FREQUENCY, 300, 2e3, 50e6), 5e6)
+    assert result == pytest.approx((300, 2e3, 50e6), rel=1e-6)
+
+
+def test_two_poles_complex():
+    # a resonance at 1 MHz with a damping of 0.2 has no real poles
+    s = 1j * FREQUENCY / 1e6
+    with pytest.raises(MeasureError, match="real poles"):
+        fit.two_poles(FREQUENCY, 100 / (1 + 0.4 * s + s**2), 10e6)
+
+
+def test_two_poles_starts_above_the_first_pole():
+    frequency = np.logspace(4, 9, 101)
+    with pytest.raises(MeasureError, match="lowest frequency"):
+        fit.two_poles(frequency, two_pole(frequency), 10e6)
+
+
+def test_two_poles_too_few_points():
+    with pytest.raises(MeasureError, match="fewer than 4"):
+        fit.two_poles(FREQUENCY, two_pole(FREQUENCY), 1.2)
+
+
+def test_unity_frequency():
+    # a single pole has exactly -20 dB a decade, which the log interpolation follows
+    response = 1000 / (1 + 1j * FREQUENCY / 1e3)
+    assert fit.unity_frequency(FREQUENCY, response) == pytest.approx(1e3 * math.sqrt(1000**2 - 1), rel=1e-6)
+
+
+def test_unity_frequency_never_crossed():
+    with pytest.raises(MeasureError, match="never"):
+        fit.unity_frequency(FREQUENCY[:50], 1000 / (1 + 1j * FREQUENCY[:50] / 1e3))
+    with pytest.raises(MeasureError, match="starts"):
+        fit.unity_frequency(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e3))
+
+
+def test_bandwidth():
+    frequency = np.logspace(3, 8, 1001)
+    response = 0.95 / (1 + 1j * frequency / 4.7e6)
+    assert fit.bandwidth(frequency, response) == pytest.approx(4.7e6, rel=1e-4)
+
+
+def test_bandwidth_never_falls():
+    with pytest.raises(MeasureError, match="never"):
+        fit.bandwidth(FREQUENCY, np.ones_like(FREQUENCY))
+
+
+def test_capacitance():
+    admittance = 1e-7 + 2j * np.pi * FREQUENCY * 520e-15
+    assert fit.capacitance(FREQUENCY, admittance, 1e5, 1e7) == pytest.approx(520e-15, rel=1e-12)
+    with pytest.raises(MeasureError, match="no point"):
+        fit.capacitance(FREQUENCY, admittance, 2e9, 3e9)
+
+
+def test_plateau_resistance():
+    # a series resistance, inductance and capacitance is real at its resonance
+    omega = 2 * np.pi * FREQUENCY
+    impedance = 1500 + 1j * (omega * 1e-3 - 1 / (omega * 1e-9))
+    resonance = 1 / (2 * np.pi * math.sqrt(1e-12))
+    frequency, resistance = fit.plateau_resistance(FREQUENCY, impedance, 1e3, 1e7)
+    assert resistance == pytest.approx(1500, rel=1e-12)
+    assert frequency == pytest.approx(resonance, rel=0.07)
+    assert fit.resistance_at(FREQUENCY, impedance, 2e5) == pytest.approx(1500, rel=1e-12)
+
+
+def test_plateau_resistance_negative():
+    with pytest.raises(MeasureError, match="positive real"):
+        fit.plateau_resistance(FREQUENCY, -100 + 0 * FREQUENCY, 1e3, 1e7)
+    with pytest.raises(MeasureError, match="outside"):
+        fit.resistance_at(FREQUENCY, 100 + 0 * FREQUENCY, 1e10)
+
+
+def test_referred():
+    gain_frequency = np.logspace(0, 9, 1801)
+    gain = 1000 / (1 + 1j * gain_frequency / 1e4)
+    frequency = np.logspace(1, 6, 101)
+    density = 10e-9 * np.sqrt(1 + 1e3 / frequency)
+    output = density * np.abs(1000 / (1 + 1j * frequency / 1e4))
+    assert fit.referred(frequency, output, gain_frequency, gain) == pytest.approx(density, rel=1e-4)
+
+
+def test_referred_outside_the_gain():
+    with pytest.raises(MeasureError, match="cover"):
+        fit.referred(FREQUENCY, np.ones_like(FREQUENCY), FREQUENCY[10:], np.ones_like(FREQUENCY[10:]))
+
+
+def test_white_and_flicker():
+    frequency = np.logspace(1, 6, 101)
+    density = 15.4e-9 * np.sqrt(1 + 20.5e3 / frequency)
+    assert fit.white_and_flicker(frequency, density, 10, 100e3) == pytest.approx((15.4e-9, 20.5e3), rel=1e-9)
+
+
+def test_white_only():
+    frequency = np.logspace(1, 6, 101)
+    white, corner = fit.white_and_flicker(frequency, np.full_like(frequency, 8e-9), 10, 100e3)
+    assert white == pytest.approx(8e-9, rel=1e-12)
+    assert corner == pytest.approx(0, abs=1e-6)
+
+
+def test_white_and_flicker_rising():
+    # a density that rises with frequency is not white plus 1/f noise
+    frequency = np.logspace(1, 6, 101)
+    with pytest.raises(MeasureError, match="not white"):
+        fit.white_and_flicker(frequency, 1e-9 * np.sqrt(frequency), 10, 100e3)
+
+
+def ramp(slope, first, last, start=6e-6, delay=0.3e-6):
+    time = np.linspace(0, 12e-6, 12001)
+    end = start + delay + (last - first) / slope
+    values = np.interp(time, [start + delay, end], [first, last])
+    return time, values
+
+
+def test_slew_rate_rising_and_falling():
+    assert fit.slew_rate(*ramp(5.65e6, -1.18, 1.18), 6e-6) == pytest.approx(5.65e6, rel=1e-3)
+    assert fit.slew_rate(*ramp(-3e6, 1.1, -1.1), 6e-6) == pytest.approx(3e6, rel=1e-3)
+
+
+def test_slew_rate_no_step():
+    time = np.linspace(0, 12e-6, 101)
+    with pytest.raises(MeasureError, match="does not move"):
+        fit.slew_rate(time, np.zeros_like(time), 6e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        fit.slew_rate(time, np.zeros_like(time), 20e-6)
+
+
+def cubic_samples(k, amplitude=0.4, count=64, cycles=5, phase=0.3):
+    x = amplitude * np.cos(2 * np.pi * cycles * np.arange(count) / count + phase)
+    return x - k * x**3
+
+
+@pytest.mark.parametrize("k", [0.0155, -0.0155, 0.07, 2e-4])
+def test_cubic(k):
+    result, hd3, phase = fit.cubic(cubic_samples(k), 5)
+    assert result == pytest.approx(k, rel=1e-9)
+    assert abs(phase) == pytest.approx(180 if k > 0 else 0, abs=1e-6)
+
+
+def test_cubic_folded_harmonic():
+    # 25 periods in 64 samples put the third harmonic in bin 11, mirrored
+    result, _, _ = fit.cubic(cubic_samples(0.03, count=64, cycles=25), 25)
+    assert result == pytest.approx(0.03, rel=1e-9)
+
+
+def test_cubic_hd3():
+    # HD3 of x - k x^3 is k X^2 / 4 over the compressed fundamental
+    _, hd3, _ = fit.cubic(cubic_samples(0.0155), 5)
+    u = 0.0155 * 0.4**2 / 4
+    assert hd3 == pytest.approx(20 * math.log10(u / (1 - 3 * u)), abs=1e-9)
+
+
+def test_cubic_no_fundamental():
+    with pytest.raises(MeasureError):
+        fit.cubic(np.zeros(64), 5)
+
+
+def test_dynamic_range():
+    # 0.8 Vpp is 0.283 V rms, ten thousand times the noise
+    assert fit.dynamic_range(0.8, 0.4 / math.sqrt(2) * 1e-4) == pytest.approx(80, abs=1e-9)
+    half = 80 - 20 * math.log10(2)
+    assert fit.dynamic_range(0.4, 0.4 / math.sqrt(2) * 1e-4) == pytest.approx(half, abs=1e-9)
+    with pytest.raises(MeasureError):
+        fit.dynamic_range(0.8, 0)
+
+
+@pytest.mark.parametrize("spoil", ["nan", "backwards", "short", "negative"])
+def test_bad_vectors(spoil):
+    frequency = FREQUENCY.copy()
+    response = two_pole(frequency)
+    if spoil == "nan":
+        response[40] = np.nan
+    elif spoil == "backwards":
+        frequency[[40, 41]] = frequency[[41, 40]]
+    elif spoil == "short":
+        response = response[:-1]
+    elif spoil == "negative":
+        frequency[0] = -1
+    for call in (lambda: fit.two_poles(frequency, response, 10e6),
+                 lambda: fit.unity_frequency(frequency, response),
+                 lambda: fit.bandwidth(frequency, response),
+                 lambda: fit.white_and_flicker(frequency, np.abs(response), 10, 1e5)):
+        with pytest.raises(MeasureError):
+            call()

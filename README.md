@@ -38,6 +38,54 @@ Science and Technology, sections 2 and 3.
 | voutp, voutn | output | to the ADC; voutp - voutn = gain x (vinp - vinn) at the sensor |
 | sel2, sel8 | input | tap selects at vdig level, active high; one is high except during a change |
 
+## Gain-control logic
+
+sahla_gainctl (rtl/sahla_gainctl.sv, SystemVerilog) drives sel2 and sel8. It runs on the ADC's
+conversion clock from vdig and is synthesised to sky130_fd_sc_hd cells.
+
+| port | direction | function |
+|---|---|---|
+| clock | input | ADC conversion clock, 4.096 MHz (16 clocks a 256 kS/s conversion) |
+| reset_n | input | active-low reset; asserts at once, the state machine leaves reset two edges after release |
+| gain | input | asynchronous gain pin: 0 asks for gain 2, 1 for gain 8 |
+| sel2 | output | gain-2 tap select, active high; high at reset |
+| sel8 | output | gain-8 tap select, active high |
+| ready | output | high once the selected tap has settled for SETTLE clocks |
+
+The pin passes two synchroniser stages, and a third stage takes a new level only once two
+successive edges agree, so a pulse shorter than one clock period never changes the gain. A
+change turns both selects on for OVERLAP clocks (make before break), releases the old one, and
+raises ready SETTLE clocks later. A change asked for during the overlap is taken up when the
+overlap ends, and a change during the settle count restarts the change. Reset puts the amplifier
+at gain 2 with ready low until the first settle count ends. The counts are parameters, OVERLAP
+= 2 and SETTLE = 16.
+
+| interval, as the logic bench measures it | clocks |
+|---|---|
+| gain pin change to both selects high | 4 to 5, by the pin's phase to the clock |
+| both selects high | 2 |
+| old select low to ready | 16 |
+| reset release to ready | 18 |
+| pin pulse rejected at every phase | up to 1 clock period |
+| pin pulse taken at every phase | 2 clock periods or longer |
+
+The logic bench (benches/gainctl_bench.sv, Icarus) compares sel2, sel8 and ready every clock
+against a reference model of this timing (benches/gainctl_model.sv). It covers every gain
+change, a request equal to the present gain, changes during the overlap and the settle count,
+changes during reset, reset during a change, pulses from 1/16 to 40/16 of a period at 16 phases,
+and 4000 seeded random events, and it checks the invariants directly: never both selects low,
+both high only for the overlap, ready only after the settle count. The reset test
+(benches/gainctl_reset.sv) drives the pin with x and z around six reset instants and counts
+every unknown output bit from the first edge after reset. The whole-circuit benches function and
+gainchange run the same RTL inside ngspice through d_cosim (Icarus), with the kit's
+sky130_fd_sc_hd__buf_2 driving sel2 and sel8 from vdig.
+
+flow/run.sh takes the logic through the kit's stock OpenROAD flow (ORFS, platform sky130hd) to a
+routed layout, with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries and a 5 % derate
+on cell and net delays. flow/sahla_gainctl.sdc clocks it at 20 ns, well above the 244 ns of the
+conversion clock, and gives the written reasons for the asynchronous inputs. The flow's own LVS
+is left out because it fails as installed on this machine.
+
 ## Sensor common-mode range
 
 The sensor's common mode may lie from 0.57 to 0.75 V. Below 0.57 V the taps pull the OTA tail
@@ -150,30 +198,40 @@ Each is a patch applied to a copy of the project by signoff, and each must fail 
 ## Use
 
 ```
-make               # netlists of the xschem leaf cells into build/netlist
+make               # netlists, the logic's lint and benches, the d_cosim build, the drawn core and the model
 make layout        # the drawn sahla_core into build/layout/sahla_core.gds (Magic)
 make layout-plot   # doc/sahla_core_layout.png from that GDS (KLayout)
+make logic         # lint of sahla_gainctl (Verilator, Yosys) and its Icarus benches
+make cosim         # the logic compiled for ngspice's d_cosim
+make model         # the Verilog-A model compiled by OpenVAF into build/model
+make flow          # the logic through the stock OpenROAD flow, printing its four figures
 make sim           # the whole-circuit function bench at tt, printing its figures
 make check         # pytest, then signoff run on every configuration in signoff/
 make crossings     # every row at the four crossings, into doc/crossings.rst (outside CI)
+make model-sweeps  # THD against amplitude, frequency and gain on the model at tt (outside CI)
+make datasheet     # the datasheet's table and curves from sign-off runs (outside CI)
 ```
 
-`make check` is what `.ci/run` calls; a whole run takes about 80 s on 8 cores, most of it the
-sign-off of signoff/sahla.toml. The project needs these tools, which are not installed by the
-project:
+`make check` is what `.ci/run` calls. The project needs these tools, which are not installed by
+the project:
 
 | tool | use |
 |---|---|
 | signoff | the sign-off command; only a last line of SIGNOFF PASS is signed off |
-| ngspice | every bench, run by signoff |
+| ngspice (with XSPICE, OSDI and d_cosim for Icarus) | every analog bench, run by signoff |
 | xschem | netlists of the leaf cells |
 | Magic | the layout script; with netgen, the extraction and LVS that signoff runs |
 | netgen | LVS, run by signoff |
 | KLayout | DRC, run by signoff, and the layout picture (its Python module) |
-| SKY130 (sky130A under `$PDK_ROOT`) | devices, models, xschem symbols and the Magic technology |
+| Icarus Verilog | the logic bench, the reset test and the logic inside ngspice |
+| Verilator, Yosys | lint of the logic; Yosys also synthesises it in the flow |
+| OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | the flow of the logic, platform sky130hd |
+| OpenVAF | the Verilog-A model |
+| SKY130 (sky130A under `$PDK_ROOT`) | devices, models, standard cells, xschem symbols and the Magic technology |
 
-Python 3 with numpy and pytest runs the measurement code (`measure/`), which the benches call
-after ngspice to compute THD, integrated noise, settling, overshoot, ringing and sample errors.
+Python 3 with numpy and pytest runs the measurement and fitting code (`measure/`), which the
+benches call after ngspice, and the model bench (`model/`). matplotlib draws the datasheet's
+curves.
 
 ## Files
 
@@ -181,13 +239,17 @@ after ngspice to compute THD, integrated noise, settling, overshoot, ringing and
 |---|---|
 | xschem/ | leaf cells, one block a file: sahla_core, sahla_stage2, sahla_bias, sahla_cmsense, sahla_feedback, sahla_switch |
 | spice/ | sahla_amp (the blocks with each probe pair brought out) and sahla (the product, which joins the pairs) |
-| benches/ | ngspice decks, one per bench, and the ADC load (adc_load.spice) |
+| benches/ | ngspice decks, one per bench, the ADC load (adc_load.spice), the model's block decks (benches/model/) and the logic's Icarus benches |
 | measure/ | measurement code used as the benches' post scripts |
 | layout/ | the Magic script of sahla_core, its make rules and the plot script |
-| tests/ | pytest tests of the measurement code; tests/faults holds the planted faults |
+| rtl/ | sahla_gainctl in SystemVerilog and its make rules |
+| flow/ | the OpenROAD flow of sahla_gainctl: configuration, constraints, hooks, the script and its report |
+| model/ | the Verilog-A model of the OTA, the model bench, the sweeps and their make rules |
+| datasheet/ | the generator of the datasheet's table and curves |
+| tests/ | pytest tests of the measurement, fitting and datasheet code; tests/faults holds the planted faults |
 | signoff/ | the configurations (sahla.toml for every locked row, sahla_core.toml for the drawn core), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings and the script that writes doc/crossings.rst |
-| doc/ | design notes, the design review, the crossings table and the layout picture |
+| doc/ | the datasheet with its table and curves, design notes, the design review, the crossings table and the layout picture |
 
 `tests/cases/rlc_step.txt` and `tests/cases/divider_noise.txt` are written by ngspice from
 `tests/cases/ngspice_cases.sp` (`make cases`).
