@@ -158,6 +158,30 @@ Drawing the core
   30 fF of extra capacitance on each tail node, which the whole-circuit rows include. The drawing
   was left as it is.
 
+The model
+---------
+
+- In ngspice's ac analysis the Verilog-A model beside the 1 MH servo inductors of the open-loop
+  bench gave a gain that rose with frequency, to 2e7 at 1 GHz. benches/model/ota_ac.sp closes the
+  dc loop through 1 TOhm resistors instead, which give the transistors the same open-loop gain
+  (61.90 dB at tt) as the inductors.
+- The same resistors stopped the transient at tt with "timestep too small" at 1 GOhm, and at
+  1 TOhm the run took 205 s against 14 s at ff_hot, so benches/model/ota_tran.sp keeps the
+  inductors.
+- Under the planted Miller fault at ss_cold, ngspice wrote repeated time points into the step
+  data, measure.wrdata rejected the file and the bench stopped, which counts as a fault not
+  caught. ota_tran.sp now puts both transients on even time steps with ``linearize``. The
+  sampled sweep deck does not: there it smeared the track edge and moved the 20 kHz THD from
+  -86.9 to -82.1 dB.
+- The first model let the cubic term fold the output back near the ends of its span, and let the
+  common-mode loop wind up while the outputs clipped, so the fit did not converge at ss_cold under
+  the fault. The cubic term now acts on a signal held within the span, the first stage
+  saturates at three spans, and the common-mode correction is limited to 0.25 V.
+- OpenVAF reserves ``slew`` and ``input``, so they can't name parameters or variables.
+- A deck run by hand without the .spiceinit that signoff gives ngspice (compatibility mode hsa)
+  read an open-loop gain of 1330 instead of 1245. Every figure of the model comes from signoff's
+  runs.
+
 Gain-control logic
 ------------------
 
