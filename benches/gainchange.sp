@@ -28,12 +28,12 @@ vtick tick 0 pulse(0 {vdig} 0 2n 2n {tick/2-2n} {tick})
 vreset reset 0 pwl(0 0 0.5u 0 0.502u {vdig})
 vgain gain 0 pwl(0 0 6.05u 0 6.052u {vdig} 16.05u {vdig} 16.052u 0)
 alogicin [tick reset gain] [logictick logicreset logicgain] logic_input
-acontrol [logictick logicreset logicgain] [logicsel2 logicsel8 logicready] gainctl
-alogicout [logicsel2 logicsel8 logicready] [drive2 drive8 ready] logic_output
+acontrol [logictick logicreset logicgain] [logicsel2b logicsel8 logicready] gainctl
+alogicout [logicsel2b logicsel8 logicready] [drive2b drive8 ready] logic_output
 .model logic_input adc_bridge in_low={vdig/2} in_high={vdig/2}
 .model gainctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/gainctl_cosim.vvp"]
 .model logic_output dac_bridge out_low=0 out_high={vdig} t_rise=1n t_fall=1n
-xbuffer2 drive2 0 0 vdig vdig sel2 sky130_fd_sc_hd__buf_2
+xinverter2 drive2b 0 0 vdig vdig sel2 sky130_fd_sc_hd__inv_2
 xbuffer8 drive8 0 0 vdig vdig sel8 sky130_fd_sc_hd__buf_2
 
 * adc inputs, track switch held closed

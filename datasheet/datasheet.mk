@@ -1,9 +1,9 @@
 DATASHEET_RUNS := build/datasheet
-SIGNOFF_VALUES := build/signoff/sahla/spec/values.csv
+SIGNOFF_VALUES ?= build/signoff/sahla/spec/values.csv
 
 .PHONY: datasheet
 
-# the table reads the last whole sign-off run; the curves come from runs of their own
+# the table reads the last whole sign-off run (SIGNOFF_VALUES); the curves come from runs of their own
 datasheet: netlist cosim layout model
 	@test -s $(SIGNOFF_VALUES) || { echo "no $(SIGNOFF_VALUES): run make signoff first"; exit 1; }
 	rm -rf $(DATASHEET_RUNS)

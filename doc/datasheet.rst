@@ -134,7 +134,7 @@ output follows the ripple with the attenuation of row psrr_common_mode (benches/
 Gain change
 ~~~~~~~~~~~
 
-With the logic driving sel2 and sel8 through d_cosim (Icarus) and the kit's buffers, the output
+With the logic driving sel2 and sel8 through d_cosim (Icarus) and the kit's cells, the output
 settles to 0.1 % of full scale after each gain change well before ready rises (row
 gain_change_settling gives the margin, benches/gainchange.sp with the ADC switch closed). In the
 whole-circuit function bench the ADC keeps converting through the change, the output stays
@@ -158,6 +158,38 @@ Input-referred noise density at gain 8 (bench noise).
 .. image:: datasheet_step.png
 
 Differential step response at gain 2 (bench step, ADC switch closed).
+
+.. image:: datasheet_thd.png
+
+THD of the ADC's samples against the differential output amplitude on the model at tt (bench
+model_sweeps, ``make model-sweeps``), at 20 kHz for both gains and at 100 kHz for gain 8. At
+gain 8, 20 kHz and 0.8 Vpp the model reads -86.9 dB, as the transistors do in row thd.
+
+Model
+-----
+
+A Verilog-A model of the OTA (model/sahla_ota.va, compiled by OpenVAF) stands in for sahla_core,
+sahla_stage2, sahla_cmsense and sahla_bias, and is closed by the real feedback cells, tap
+switches and ADC load. It carries the open-loop gain, two poles, the slew rate, a cubic term, the
+output limits with a soft knee, the output resistance, the input capacitance, the common-mode
+loop, and white and 1/f input noise. Its parameters come from transistor block benches at the
+same corner and are corrected until the model's own block figures agree with them. The bench
+``model`` of signoff/sahla.toml does this at every corner and compares the closed loops.
+
+=================================================  ====================  ====================  ====================
+figure                                             tt                    ss_cold               ff_hot
+=================================================  ====================  ====================  ====================
+gain-8 bandwidth, transistors / model (kHz)        986.7 / 986.9         883.5 / 883.1         1062.6 / 1064.5
+input-referred noise, transistors / model (uV)     12.22 / 12.23         12.07 / 12.08         12.77 / 12.77
+phase margin at gain 2, transistors / model (deg)  72.5 / 72.2           76.4 / 76.3           68.9 / 68.8
+OTA open-loop gain (dB)                            61.9                  62.1                  60.8
+OTA poles (kHz, MHz)                               6.85, 13.99           6.18, 18.31           8.09, 11.49
+OTA slew rate (V/us)                               5.65                  5.15                  6.17
+OTA white noise (nV/rtHz) and 1/f corner (kHz)     15.4, 20.5            14.2, 22.6            17.4, 17.8
+=================================================  ====================  ====================  ====================
+
+The OTA figures are the transistors' from the block benches with the real load. The figures
+come from the ``model`` bench of the last ``signoff run signoff/sahla.toml``.
 
 Layout
 ------

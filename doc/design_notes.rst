@@ -196,6 +196,11 @@ Gain-control logic
   port. With the wrapper's bits in the natural order, the clock landed on the gain input, the
   logic never started a change, and the ready node carried sel2. benches/gainctl_cosim.sv now names
   each bit in that order.
+- d_cosim gives every output 0 at the operating point, before the logic has run. Both taps were
+  then open, the OTA inputs floated, and ngspice found the operating point of the gain-change
+  bench only by its transient fallback (gmin and source stepping failed at ff_hot). The wrapper
+  now hands out sel2 inverted and a sky130_fd_sc_hd__inv_2 restores it, so the operating point
+  has the logic's reset state (gain 2), and every corner converges directly.
 
 The flow
 --------

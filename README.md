@@ -26,6 +26,8 @@ Science and Technology, sections 2 and 3.
  ibias ──────► sahla_bias ── tail, etail, nbias, vbg (replica)
 ```
 
+The datasheet is doc/datasheet.rst.
+
 ## Pins
 
 | pin | direction | function |
@@ -36,7 +38,7 @@ Science and Technology, sections 2 and 3.
 | vcm | input | output common-mode reference, 0.6 V |
 | vinp, vinn | input | from the sensor |
 | voutp, voutn | output | to the ADC; voutp - voutn = gain x (vinp - vinn) at the sensor |
-| sel2, sel8 | input | tap selects at vdig level, active high; one is high except during a change |
+| sel2, sel8 | input | tap selects at vdig level, active high, from sahla_gainctl; one is high except during a change |
 
 ## Gain-control logic
 
@@ -78,13 +80,18 @@ both high only for the overlap, ready only after the settle count. The reset tes
 (benches/gainctl_reset.sv) drives the pin with x and z around six reset instants and counts
 every unknown output bit from the first edge after reset. The whole-circuit benches function and
 gainchange run the same RTL inside ngspice through d_cosim (Icarus), with the kit's
-sky130_fd_sc_hd__buf_2 driving sel2 and sel8 from vdig.
+sky130_fd_sc_hd cells driving sel2 (an inverter, fed the inverted select) and sel8 (a buffer)
+from vdig. d_cosim gives every output 0 at the operating point, so the inverted sel2 starts the
+run in the logic's reset state, gain 2, instead of with both taps open.
 
 flow/run.sh takes the logic through the kit's stock OpenROAD flow (ORFS, platform sky130hd) to a
 routed layout, with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries and a 5 % derate
 on cell and net delays. flow/sahla_gainctl.sdc clocks it at 20 ns, well above the 244 ns of the
 conversion clock, and gives the written reasons for the asynchronous inputs. The flow's own LVS
-is left out because it fails as installed on this machine.
+is left out because it fails as installed on this machine. The routed block holds 83 cells
+and 27 tap cells on a 48.98 by 48.98 um die. Its worst setup slack is 1.303 ns (slow corner, the
+2 ns bound from reset_n) and its worst hold slack 0.107 ns (fast corner, within the reset
+synchroniser), with no DRC or antenna violation after routing.
 
 ## Sensor common-mode range
 
@@ -99,8 +106,8 @@ at both ends at every corner.
 Every figure below comes from `signoff run signoff/sahla.toml` (the sign-off of `make check`),
 which simulates the drawn sahla_core from its extraction (capacitance only) and the other cells
 from their schematics. The source column says so as "extracted core". Mismatch rows take 20
-seeded samples at tt and give the worst end of mean ± 3 sigma. Rows below the model row are the
-project's own.
+seeded samples at tt and give the worst end of mean ± 3 sigma. Rows from tap_switch_resistance
+down are the project's own. The run ends in SIGNOFF PASS, with no row pending.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -122,8 +129,11 @@ project's own.
 | startup | 20 us or less | 1.38 us | 1.63 us | 1.11 us | extracted core |
 | function_typical, function | 1 % or less | 0.34 % | 0.22 % | 0.54 % | extracted core |
 | offset_sigma (stretch) | 2 mV or less | 1.47 mV | | | extracted core |
-| dynamic_range (stretch) | 65 dB or more | not measured | | | model, not built |
-| model_bandwidth | within ±15 % | not measured | | | model, not built |
+| dynamic_range (stretch) | 65 dB or more | 69.3 dB | 69.4 dB | 69.0 dB | model |
+| model_bandwidth | within ±15 % | +0.03 % | -0.04 % | +0.18 % | model against extracted core |
+| logic_bench, logic_reset | 0 | 0, 0 | | | RTL in Icarus |
+| flow_setup_slack, flow_hold_slack | 0 ns or more | 1.303, 0.107 ns | | | routed layout, slow and fast libraries |
+| flow_drc, flow_antenna | 0 | 0, 0 | | | routed layout |
 | tap_switch_resistance | 2 kOhm or less | 0.80 kOhm | 1.50 kOhm | 0.64 kOhm | schematic (switch bench) |
 | ota_open_loop_hd3 (0.2 V per side) | -50 dB or less | -64.2 dB | -61.5 dB | -64.9 dB | extracted core |
 | cm_step_overshoot (20 mV on vcm) | 10 % or less | 2.8 % | 1.7 % | 4.5 % | extracted core |
@@ -132,6 +142,13 @@ project's own.
 | sensor_cm_high_output_cm (0.75 V) | within ±15 mV | 1.9 mV | 3.6 mV | 1.7 mV | extracted core |
 | sensor_cm_low_gain_error_g2, _g8 | within ±2 % | -0.28, -0.74 % | -0.18, -0.46 % | -0.44, -1.18 % | extracted core |
 | sensor_cm_high_gain_error_g2, _g8 | within ±2 % | -0.29, -0.79 % | -0.21, -0.57 % | -0.45, -1.22 % | extracted core |
+| model_phase_margin (the model at gain 2) | 50 degrees or more | 72.2 | 76.3 | 68.8 | model |
+| gain_change_settling (margin before ready) | 0 us or more | 3.12 us | 3.01 us | 3.17 us | extracted core |
+| gain_change_overshoot | 1 % or less | 0.19 % | 0.07 % | 0.38 % | extracted core |
+| gain_change_gain_error_g8, _g2 | within ±2 % | -0.76, -0.28 % | -0.49, -0.18 % | -1.20, -0.44 % | extracted core |
+| overload_recovery | 3.9 us or less | 0.78 us | 0.87 us | 0.72 us | extracted core |
+| psrr_common_mode (10 kHz) | 40 dB or more | 52.4 dB | 51.8 dB | 52.6 dB | extracted core |
+| psrr_mismatch (10 kHz, every sample) | 60 dB or more | 82.5 dB least | | | extracted core |
 
 `signoff run signoff/sahla_core.toml` judges the drawn core alone: zero DRC errors in KLayout
 and Magic, an LVS match, 398.8 fF of extracted wiring, an area of 1406.8 um², and the
@@ -166,10 +183,40 @@ The same rows at four crossings beyond the corners (slow and cold at high supply
 at low supply, and passives against transistors both ways) are in doc/crossings.rst, made by
 `make crossings`. Every row with a bench is met there.
 
-The gain-control logic, its flow rows and the Verilog-A model are not built yet. They stand in
-`signoff/pending` with the reasons, and the sign-off ends in SIGNOFF OPEN until they are done.
 The noise figure is from `.noise` with the ADC switch held closed; ngspice has no periodic noise
 analysis, so the noise of the clocked circuit is an estimate from it.
+
+## Model
+
+model/sahla_ota.va is a Verilog-A model of the OTA (sahla_core, sahla_stage2, sahla_cmsense and
+sahla_bias together), compiled by OpenVAF. It carries a transconductor with a tanh limit into the
+dominant pole (the limit current over the pole capacitance is the slew rate), a second pole, a
+cubic term, soft clipping of each output, an output resistance, the input capacitance, a
+common-mode loop that holds the outputs on vcm, and input-referred white and 1/f noise. In
+model/sahla.spice it is closed by the real sahla_feedback and sahla_switch cells and the ADC
+load, so its closed loop is set by the kit's resistors exactly as the transistors' is.
+
+The bench `model` (python3 -m model.bench, a command bench of signoff) fits it at each corner.
+It runs the block benches of benches/model on the transistors (open-loop ac with the real load,
+a dc sweep for the output limits, the open-loop HD3 run at 0.2 V per side and 20 kHz, a large
+step for the slew rate, .noise for the white level and the 1/f corner), starts the model from
+those figures, reruns the same benches on the model and corrects its parameters until each
+figure agrees (four rounds at every corner), and checks that .noise sees both noise sources.
+It then runs the closed-loop ac, noise and loop benches on both. measure/fit.py holds the
+fitting code.
+
+| figure, at gain 8 unless stated | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| bandwidth, transistors / model | 986.7 / 986.9 kHz | 883.5 / 883.1 kHz | 1062.6 / 1064.5 kHz |
+| input-referred noise, transistors / model | 12.22 / 12.23 uV | 12.07 / 12.08 uV | 12.77 / 12.77 uV |
+| phase margin at gain 2, transistors / model | 72.5 / 72.2 | 76.4 / 76.3 | 68.9 / 68.8 |
+| OTA open-loop HD3, transistors / model | -64.16 / -64.16 dB | -61.54 / -61.53 dB | -64.88 / -64.88 dB |
+| dynamic range on the model | 69.3 dB | 69.4 dB | 69.0 dB |
+
+The gain-8 THD at 20 kHz and 0.8 Vpp reads -86.9 dB on the model at tt, as on the transistors.
+`make model-sweeps` runs THD against output amplitude (0.1 to 1.0 Vpp), frequency (1 to 100
+kHz) and gain on the model at tt into build/model/thd_sweep.csv, which takes about 16 minutes
+and is outside CI. The datasheet plots it.
 
 ## Layout
 
@@ -194,6 +241,8 @@ Each is a patch applied to a copy of the project by signoff, and each must fail 
 | wells_to_vdd | the mirror wells tied to vdd instead of the diode node | sahla.toml | output_cm: 525 to 649 mV off |
 | clamp_open | the start-up clamp's gates left on vss | sahla.toml | startup: 40 us at ss_cold |
 | dummy_well_on_nw | the dummy diode's well drawn with the strap of the other mirror wells | sahla_core.toml | lvs |
+| miller_cap_quarter | the Miller capacitors drawn at the sense capacitors' 22 x 22 um, a quarter of their value | sahla.toml | model_phase_margin: 39.4 degrees at ff_hot |
+| pulse_filter_dropped | the gain pin's third synchroniser stage taken without the agreement of the second | sahla.toml | logic_bench: 20375 failures |
 
 ## Use
 
