@@ -66,7 +66,8 @@ def spread(entries):
     if not entries:
         raise TableError("no values")
     values = [value for _, value in entries]
-    typical = [value for where, value in entries if where == "tt"]
+    typical = [value for where, value in entries
+               if where == "tt" or (where.startswith("tt ") and "sample" not in where)]
     return min(values), (typical[0] if typical else None), max(values)
 
 
@@ -100,7 +101,7 @@ def characteristics(values, units):
     for name, parameter, conditions in CHARACTERISTICS:
         least, typical, greatest = spread(values[name])
         if len(values[name]) == 1:
-            least = greatest = None
+            least, typical, greatest = None, values[name][0][1], None
         source = "model" if name in MODEL_ROWS else "extracted"
         cells = [parameter, conditions or "..",
                  "" if least is None else number(least),

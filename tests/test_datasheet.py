@@ -28,6 +28,14 @@ def test_spread_either_order(tmp_path, order):
     assert generate.spread(values["gain_error_g8"]) == (-1.19, -0.75, -0.47)
 
 
+def test_typical_at_a_set_temperature(tmp_path):
+    lines = ["junction_current,ss_cold temp=70,0.0069,%,schematic",
+             "junction_current,tt temp=70,0.0039,%,schematic",
+             "junction_current,ff_hot temp=70,0.0020,%,schematic"]
+    values, _ = generate.read_values(values_file(tmp_path / "values.csv", lines))
+    assert generate.spread(values["junction_current"]) == (0.0020, 0.0039, 0.0069)
+
+
 def test_mismatch_bounds_have_no_typical(tmp_path):
     lines = ['output_cm_mismatch,"tt, 3sigma of 20 samples",-6.2,mV,schematic',
              'output_cm_mismatch,"tt, 3sigma of 20 samples",4.6,mV,schematic']
@@ -49,6 +57,14 @@ def test_single_value_is_typical_only(tmp_path):
     values, units = generate.read_values(values_file(tmp_path / "values.csv", complete([])))
     table = {cells[0]: cells for cells in generate.characteristics(values, units)}
     assert table["Supply current, vdd"][2:5] == ["", "1", ""]
+
+
+def test_single_statistic_is_typical(tmp_path):
+    lines = [line for line in complete([]) if not line.startswith("offset_sigma,")]
+    lines.append('offset_sigma,"tt, sigma of 20 samples",1.47,mV,schematic')
+    values, units = generate.read_values(values_file(tmp_path / "values.csv", lines))
+    table = {cells[0]: cells for cells in generate.characteristics(values, units)}
+    assert table["Input offset"][2:6] == ["", "1.47", "", "mV"]
 
 
 def test_missing_row_fails(tmp_path):

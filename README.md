@@ -203,7 +203,8 @@ step for the slew rate, .noise for the white level and the 1/f corner), starts t
 those figures, reruns the same benches on the model and corrects its parameters until each
 figure agrees (four rounds at every corner), and checks that .noise sees both noise sources.
 It then runs the closed-loop ac, noise and loop benches on both. measure/fit.py holds the
-fitting code.
+fitting code. The figures below come from that bench in the last `signoff run
+signoff/sahla.toml`, with the extracted core on the transistor side.
 
 | figure, at gain 8 unless stated | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -261,8 +262,8 @@ make model-sweeps  # THD against amplitude, frequency and gain on the model at t
 make datasheet     # the datasheet's table and curves from sign-off runs (outside CI)
 ```
 
-`make check` is what `.ci/run` calls. The project needs these tools, which are not installed by
-the project:
+`make check` is what `.ci/run` calls; a whole run takes about 4 minutes on 8 cores. The project
+needs these tools, which are not installed by the project:
 
 | tool | use |
 |---|---|
