@@ -3,10 +3,9 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
-from measure import MeasureError
+from measure import ArgumentParser, MeasureError, run
 from measure import fit
 from measure.noise import integrated_rms
 from measure.wrdata import read, sample
@@ -33,7 +32,7 @@ LIMIT_TOLERANCE = 1e-3
 NOISE_TOLERANCE = 0.02
 
 
-class BenchError(Exception):
+class BenchError(MeasureError):
     pass
 
 
@@ -261,7 +260,8 @@ def fitted(runs, vdd):
     return target, parameters, model, rounds
 
 
-def main():
+def main(argv):
+    ArgumentParser(prog="model.bench").parse_args(argv)
     runs = Runs(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
     vdd = float(environment("SIGNOFF_VDD"))
     target, parameters, model, rounds = fitted(runs, vdd)
@@ -310,19 +310,6 @@ def main():
         ("dynamic_range_db", fit.dynamic_range(FULL_SCALE_VPP, closed["output_noise"])),
     ]
     return figures
-
-
-def run(program, measure):
-    try:
-        figures = measure()
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise BenchError(f"{name} is not a finite number")
-    except (BenchError, MeasureError) as error:
-        print(f"{program}: {error}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -2,9 +2,10 @@ import csv
 import os
 from pathlib import Path
 
+from measure import ArgumentParser, run
 from measure.thd import distortion
 from measure.wrdata import read, sample
-from model.bench import BenchError, Runs, environment, fitted, run
+from model.bench import BenchError, Runs, environment, fitted
 
 CSV = Path("build/model/thd_sweep.csv")
 PERIOD = 3.90625e-6
@@ -34,7 +35,8 @@ def point(runs, gain, frequency, count, cycles, amplitude_vpp):
     return dict(distortion(samples, cycles))
 
 
-def main():
+def main(argv):
+    ArgumentParser(prog="model.sweeps").parse_args(argv)
     runs = Runs(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
     fitted(runs, float(environment("SIGNOFF_VDD")))
 
