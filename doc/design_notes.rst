@@ -161,6 +161,9 @@ Drawing the core
 The model
 ---------
 
+Figures in this section come from runs of the model bench and its block decks with the extracted
+core.
+
 - In ngspice's ac analysis the Verilog-A model beside the 1 MH servo inductors of the open-loop
   bench gave a gain that rose with frequency, to 2e7 at 1 GHz. benches/model/ota_ac.sp closes the
   dc loop through 1 TOhm resistors instead, which give the transistors the same open-loop gain
@@ -197,10 +200,10 @@ Gain-control logic
   logic never started a change, and the ready node carried sel2. benches/gainctl_cosim.sv now names
   each bit in that order.
 - d_cosim gives every output 0 at the operating point, before the logic has run. Both taps were
-  then open, the OTA inputs floated, and ngspice found the operating point of the gain-change
-  bench only by its transient fallback (gmin and source stepping failed at ff_hot). The wrapper
-  now hands out sel2 inverted and a sky130_fd_sc_hd__inv_2 restores it, so the operating point
-  has the logic's reset state (gain 2), and every corner converges directly.
+  then open, the OTA inputs floated, and ngspice found the operating point of the gain-change bench
+  only by its transient fallback (gmin and source stepping failed at ff_hot, extracted). The
+  wrapper now hands out sel2 inverted and a sky130_fd_sc_hd__inv_2 restores it, so the operating
+  point has the logic's reset state (gain 2), and every corner converges directly.
 
 The flow
 --------

@@ -85,13 +85,13 @@ from vdig. d_cosim gives every output 0 at the operating point, so the inverted 
 run in the logic's reset state, gain 2, instead of with both taps open.
 
 flow/run.sh takes the logic through the kit's stock OpenROAD flow (ORFS, platform sky130hd) to a
-routed layout, with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries and a 5 % derate
-on cell and net delays. flow/sahla_gainctl.sdc clocks it at 20 ns, well above the 244 ns of the
-conversion clock, and gives the written reasons for the asynchronous inputs. The flow's own LVS
-is left out because it fails as installed on this machine. The routed block holds 83 cells
-and 27 tap cells on a 48.98 by 48.98 um die. Its worst setup slack is 1.303 ns (slow corner, the
-2 ns bound from reset_n) and its worst hold slack 0.107 ns (fast corner, within the reset
-synchroniser), with no DRC or antenna violation after routing.
+routed layout, with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries and a 5 % derate on
+cell and net delays. flow/sahla_gainctl.sdc clocks it at 20 ns, far shorter than the 244 ns period
+of the conversion clock, and gives the written reasons for the asynchronous inputs. The flow's own
+LVS is left out because it fails as installed on this machine. The routed block holds 83 cells and
+27 tap cells on a 48.98 by 48.98 um die. In the last sign-off run its worst setup slack is 1.303 ns
+(slow corner, the 2 ns bound from reset_n) and its worst hold slack 0.107 ns (fast corner, within
+the reset synchroniser), with no DRC or antenna violation after routing.
 
 ## Sensor common-mode range
 
