@@ -1,7 +1,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot centroids
 
 layout: build/layout/sahla_core.gds
 
@@ -18,5 +18,15 @@ build/layout/sahla_core.gds: layout/sahla_core.tcl
 
 layout-plot: doc/sahla_core_layout.png
 
-doc/sahla_core_layout.png: build/layout/sahla_core.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@
+doc/sahla_core_layout.png: build/layout/sahla_core.gds build/layout/sahla_core.ext layout/plot.py layout/centroids.py
+	$(PYTHON_EXE) layout/plot.py build/layout/sahla_core.gds build/layout/sahla_core.ext $@
+
+# centroids of the matched devices, from Magic's extraction of the built gds
+centroids: build/layout/sahla_core.ext
+	$(PYTHON) layout/centroids.py $<
+
+build/layout/sahla_core.ext: build/layout/sahla_core.gds layout/extract.tcl
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/extract.tcl) </dev/null >extract.log 2>&1 \
+		|| { tail -20 extract.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }

@@ -152,56 +152,83 @@ proc pair_columns {x y pitch half columns} {
     }
 }
 
-# One mirror device in its own n-well: 10 fingers of the kit device, drains on the even strips
-# (outer ones included), a poly-only dummy at each end tied to the well, and an n-tap ring.
-proc mirror_device {cell x y half on_nw} {
+# tap stripe on a horizontal centre line, drawn as one side of the kit's ring, with metal1 over it
+proc tap_line {ctype dtype x1 x2 y} {
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect $ctype [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect $dtype $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    metal_line $x1 $y $x2 $y
+}
+
+# One mirror unit in its own n-well: 5 fingers of 5.5/0.7, drains on the odd strips, a poly-only
+# dummy at each end, gates joined above and the well tapped by one n-tap stripe below. The drain
+# strap and the well line below the stripe are metal2; the unit's part of the row's vdd and vbg
+# lines are drawn by the row.
+proc mirror_unit {cell x y} {
     place $cell $x $y
 
     set pitch 0.99
-    set strip0 [expr {$x - 4.95}]
-    set gate0 [expr {$x - 4.455}]
+    set strip0 [expr {$x - 2.475}]
+    set gate0 [expr {$x - 1.98}]
 
-    rect nwell [expr {$x - 6.52}] [expr {$y - 4.015}] [expr {$x + 6.52}] [expr {$y + 4.015}]
-    well_ring [expr {$x - 6.255}] [expr {$y - 3.75}] [expr {$x + 6.255}] [expr {$y + 3.75}]
+    rect nwell [expr {$x - 4.045}] [expr {$y - 4.015}] [expr {$x + 4.045}] [expr {$y + 4.015}]
+    tap_line nsc nsd [expr {$x - 3.7}] [expr {$x + 3.7}] [expr {$y - 3.75}]
+    foreach offset {-3.0 0.0 3.0} {
+        via1 x [expr {$x + $offset - 0.3}] [expr {$y - 3.88}] [expr {$x + $offset + 0.3}] [expr {$y - 3.62}]
+    }
 
-    # poly dummies
+    # poly dummies, tied to the well
     foreach side {-1 1} {
-        set centre [expr {$x + $side * 5.55}]
-        rect poly [expr {$centre - 0.35}] [expr {$y - $half - 0.485}] [expr {$centre + 0.35}] [expr {$y + $half + 0.485}]
-        rect pc [expr {$centre - 0.085}] [expr {$y + $half + 0.235}] [expr {$centre + 0.085}] [expr {$y + $half + 0.405}]
-        rect pc [expr {$centre - 0.085}] [expr {$y - $half - 0.405}] [expr {$centre + 0.085}] [expr {$y - $half - 0.235}]
-        rect li [expr {$centre - 0.165}] [expr {$y + $half + 0.155}] [expr {$centre + 0.165}] [expr {$y + $half + 0.485}]
-        rect li [expr {$centre - 0.165}] [expr {$y - $half - 0.485}] [expr {$centre + 0.165}] [expr {$y - $half - 0.155}]
-        rect li [expr {$centre - 0.085}] [expr {$y + $half + 0.235}] [expr {$centre + 0.085}] [expr {$y + 3.75}]
-        rect li [expr {$centre - 0.085}] [expr {$y - 3.75}] [expr {$centre + 0.085}] [expr {$y - $half - 0.235}]
+        set centre [expr {$x + $side * 3.075}]
+        rect poly [expr {$centre - 0.35}] [expr {$y - 3.235}] [expr {$centre + 0.35}] [expr {$y + 3.235}]
+        foreach sign {-1 1} {
+            set pad [expr {$y + $sign * 3.07}]
+            rect pc [expr {$centre - 0.085}] [expr {$pad - 0.085}] [expr {$centre + 0.085}] [expr {$pad + 0.085}]
+            rect li [expr {$centre - 0.165}] [expr {$pad - 0.165}] [expr {$centre + 0.165}] [expr {$pad + 0.165}]
+        }
+        rect li [expr {$centre - 0.085}] [expr {$y - 3.75}] [expr {$centre + 0.085}] [expr {$y - 2.985}]
     }
 
-    # gate bars
-    rect m1 [expr {$x - 4.785}] [expr {$y + $half + 0.205}] [expr {$x + 4.785}] [expr {$y + $half + 0.435}]
-    rect m1 [expr {$x - 4.785}] [expr {$y - $half - 0.435}] [expr {$x + 4.785}] [expr {$y - $half - 0.205}]
-    for {set j 0} {$j < 10} {incr j} {
+    # gate bar
+    rect m1 [expr {$x - 2.31}] [expr {$y + 2.955}] [expr {$x + 2.31}] [expr {$y + 3.185}]
+    for {set j 0} {$j < 5} {incr j} {
         set gate [expr {$gate0 + $j * $pitch}]
-        via1 x [expr {$gate - 0.13}] [expr {$y + $half + 0.19}] [expr {$gate + 0.13}] [expr {$y + $half + 0.45}]
-        via1 x [expr {$gate - 0.13}] [expr {$y - $half - 0.45}] [expr {$gate + 0.13}] [expr {$y - $half - 0.19}]
+        via1 x [expr {$gate - 0.13}] [expr {$y + 2.94}] [expr {$gate + 0.13}] [expr {$y + 3.2}]
     }
 
-    # drain strap above, source strap below
-    rect m2 [expr {$x - 5.1}] [expr {$y + 0.25}] [expr {$x + 5.1}] [expr {$y + 2.55}]
-    for {set k 0} {$k <= 10} {incr k} {
+    # drain strap above, sources down to the row's vdd line
+    rect m2 [expr {$x - 2.9}] [expr {$y + 0.25}] [expr {$x + 2.9}] [expr {$y + 2.55}]
+    for {set k 0} {$k <= 5} {incr k} {
         set strip [expr {$strip0 + $k * $pitch}]
-        if {$k % 2 == 0} {
+        if {$k % 2 == 1} {
             via1 y [expr {$strip - 0.13}] [expr {$y + 0.35}] [expr {$strip + 0.13}] [expr {$y + 2.45}]
         } else {
             via1 y [expr {$strip - 0.13}] [expr {$y - 2.45}] [expr {$strip + 0.13}] [expr {$y - 0.35}]
         }
     }
+}
 
-    # well ring to the nw line
-    if {$on_nw} {
-        foreach offset {-4.0 0.0 4.0} {
-            via1 x [expr {$x + $offset - 0.3}] [expr {$y + 3.62}] [expr {$x + $offset + 0.3}] [expr {$y + 3.88}]
-        }
+# Rows of the mirror, from the top: vbg over the gate bars, the drain straps, vdd over the sources,
+# and the well line, which is split between nd and ndummy.
+proc mirror_row {cell y devices wells} {
+    set x -14.1
+    foreach device $devices {
+        mirror_unit $cell $x $y
+        set x [expr {$x + 9.4}]
     }
+    rect m2 -18.0 [expr {$y + 2.85}] 18.0 [expr {$y + 3.4}]
+    rect m2 -18.945 [expr {$y - 2.55}] 18.945 [expr {$y - 0.25}]
+    foreach {x1 x2} $wells {
+        rect m2 $x1 [expr {$y - 3.95}] $x2 [expr {$y - 3.55}]
+    }
+}
+
+proc metal4_line {x1 y1 x2 y2} {
+    rect m4 $x1 $y1 $x2 $y2
+}
+
+proc via3_at {x y} {
+    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 proc draw {} {
@@ -209,96 +236,134 @@ proc draw {} {
 
     set ota [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 6 l 1 nf 18 guard 1]
     set error [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 4 l 1 nf 18 guard 1]
-    set load [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5.5 l 0.7 nf 10 guard 0]
-    set diode [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5.6 l 0.7 nf 10 guard 0]
+    set unit [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5.5 l 0.7 nf 5 guard 0]
     load sahla_core_parts
 
-    # floorplan: ota pair left and error pair right, sharing one side of their substrate rings,
-    # with the four mirror wells above them
-    set otax -12.18
+    # floorplan, one column on x = 0: ota pair, mirror in its substrate ring, error pair, each
+    # sharing a side of its substrate ring with the next
     set otay 0.0
-    set errorx 12.18
-    set errory 2.0
-    set mirrory 12.6
-    set channel_bottom [expr {$otay + 7.6}]
-    set channel_top [expr {$otay + 8.2}]
+    set bottom 12.085
+    set top 22.715
+    set channel 17.4
+    set errory 32.8
+    set lower [expr {$errory - 2.785}]
 
     # ota pair, ABBA over BAAB, inp and stage1p on A
-    pair_row $ota $otax [expr {$otay + 3.785}] 3.0 ABBAABBA
-    pair_row $ota $otax [expr {$otay - 3.785}] 3.0 BAABBAAB
-    metal_ring [expr {$otax - 12.18}] [expr {$otay - 7.57}] [expr {$otax + 12.18}] [expr {$otay + 7.57}]
-    metal_line [expr {$otax - 12.18}] $otay [expr {$otax + 12.18}] $otay
-    pair_columns $otax $otay 7.57 3.0 [list \
+    pair_row $ota 0.0 [expr {$otay + 3.785}] 3.0 ABBAABBA
+    pair_row $ota 0.0 [expr {$otay - 3.785}] 3.0 BAABBAAB
+    metal_ring -12.18 [expr {$otay - 7.57}] 12.18 [expr {$otay + 7.57}]
+    metal_line -12.18 $otay 12.18 $otay
+    pair_columns 0.0 $otay 7.57 3.0 [list \
         gateA -10.0 0.4 [expr {$otay - 0.7}] [expr {$otay + 7.4}] \
         gateB 10.0 0.4 [expr {$otay - 7.4}] [expr {$otay + 0.7}] \
-        drainA -6.5 0.6 [expr {$otay - 2.8}] [expr {$mirrory + 2.55}] \
-        drainB 6.5 0.6 [expr {$otay - 6.65}] $channel_top \
+        drainA -6.5 0.6 [expr {$otay - 6.65}] [expr {$channel + 1.15}] \
+        drainB 6.5 0.6 [expr {$otay - 6.65}] [expr {$channel - 0.55}] \
         common -1.3 1.0 [expr {$otay - 4.6}] [expr {$otay + 4.6}] \
         common 1.3 1.0 [expr {$otay - 4.6}] [expr {$otay + 4.6}]]
+    rect m1 -12.295 [expr {$otay - 8.4}] 12.295 [expr {$otay - 7.455}]
 
-    # error pair, same pattern, cms and ndp on A
-    pair_row $error $errorx [expr {$errory + 2.785}] 2.0 ABBAABBA
-    pair_row $error $errorx [expr {$errory - 2.785}] 2.0 BAABBAAB
-    metal_ring [expr {$errorx - 12.18}] [expr {$errory - 5.57}] [expr {$errorx + 12.18}] [expr {$errory + 5.57}]
-    metal_line [expr {$errorx - 12.18}] $errory [expr {$errorx + 12.18}] $errory
-    pair_columns $errorx $errory 5.57 2.0 [list \
+    # error pair, same pattern, cms and nd on A
+    pair_row $error 0.0 [expr {$errory + 2.785}] 2.0 ABBAABBA
+    pair_row $error 0.0 $lower 2.0 BAABBAAB
+    metal_ring -12.18 [expr {$errory - 5.57}] 12.18 [expr {$errory + 5.57}]
+    metal_line -12.18 $errory 12.18 $errory
+    pair_columns 0.0 $errory 5.57 2.0 [list \
         gateA 10.0 0.4 [expr {$errory - 0.7}] [expr {$errory + 5.4}] \
         gateB -10.0 0.4 [expr {$errory - 5.4}] [expr {$errory + 0.7}] \
         drainA 6.5 0.6 [expr {$errory - 4.6}] [expr {$errory + 4.6}] \
-        drainB -6.5 0.6 [expr {$errory - 4.6}] [expr {$mirrory + 2.55}] \
+        drainB -6.5 0.6 [expr {$errory - 4.6}] [expr {$errory + 4.6}] \
         common -1.3 1.0 [expr {$errory - 3.3}] [expr {$errory + 3.3}] \
         common 1.3 1.0 [expr {$errory - 3.3}] [expr {$errory + 3.3}]]
 
-    # vss bars under both rings
-    rect m1 [expr {$otax - 12.295}] [expr {$otay - 8.4}] [expr {$otax + 12.295}] [expr {$otay - 7.455}]
-    rect m1 [expr {$errorx - 12.295}] [expr {$errory - 6.4}] [expr {$errorx + 12.295}] [expr {$errory - 5.455}]
+    # mirror, two units a device in wells of their own, common centroid on (0, channel):
+    #   M7 M4 M3 M8
+    #   M8 M3 M4 M7
+    box values [um -18.645] [um [expr {$bottom - 4.515}]] [um 18.645] [um [expr {$top + 4.515}]]
+    sky130::guard_ring_draw psc psd
+    metal_ring -18.645 [expr {$bottom - 4.515}] 18.645 [expr {$top + 4.515}]
+    tap_line psc psd -18.645 18.645 $channel
+    mirror_row $unit $top {M7 M4 M3 M8} {-17.8 8.4 10.4 17.8}
+    mirror_row $unit $bottom {M8 M3 M4 M7} {-17.8 -10.4 -8.4 17.8}
 
-    # mirror, M3 M7 M8 M4
-    mirror_device $load -21.6 $mirrory 2.75 1
-    mirror_device $diode -7.2 $mirrory 2.8 1
-    mirror_device $diode 7.2 $mirrory 2.8 0
-    mirror_device $load 21.6 $mirrory 2.75 1
+    # vss between the rows, under the metal4 shield of the stage1 lines
+    rect m2 -18.345 [expr {$channel - 0.3}] 18.345 [expr {$channel + 0.3}]
+    foreach x {-16.0 -12.0 -4.5 4.5 12.0 16.0} {
+        via1 x [expr {$x - 1.0}] [expr {$channel - 0.13}] [expr {$x + 1.0}] [expr {$channel + 0.13}]
+    }
+    metal4_line -7.9 [expr {$channel - 0.2}] 7.9 [expr {$channel + 0.2}]
+    foreach x {-7.6 7.6} {
+        rect m3 [expr {$x - 0.3}] [expr {$channel - 0.3}] [expr {$x + 0.3}] [expr {$channel + 0.3}]
+        rect via2 [expr {$x - 0.2}] [expr {$channel - 0.2}] [expr {$x + 0.2}] [expr {$channel + 0.2}]
+        via3_at $x $channel
+    }
 
-    # mirror lines: nw over the rings, vbg over the gate bars, vdd over the sources
-    rect m2 -28.0 [expr {$mirrory + 3.55}] 28.0 [expr {$mirrory + 3.95}]
-    rect m2 -28.0 [expr {$mirrory + 2.85}] 28.0 [expr {$mirrory + 3.4}]
-    rect m2 -28.0 [expr {$mirrory - 3.4}] 28.0 [expr {$mirrory - 2.85}]
-    rect m2 -26.7 [expr {$mirrory - 2.55}] 26.7 [expr {$mirrory - 0.25}]
+    # vdd at both ends, vbg through the well gaps beside the inner units
+    foreach x {-18.645 18.645} {
+        metal3_column $x 0.6 [expr {$bottom - 3.95}] [expr {$top - 0.25}]
+        via2_at $x 0.6 [expr {$bottom - 2.45}] [expr {$bottom - 0.35}]
+        via2_at $x 0.6 [expr {$top - 2.45}] [expr {$top - 0.35}]
+    }
+    foreach x {-9.4 9.4} {
+        metal3_column $x 0.6 [expr {$bottom + 2.85}] [expr {$top + 3.4}]
+        via2_at $x 0.6 [expr {$bottom + 2.95}] [expr {$bottom + 3.3}]
+        via2_at $x 0.6 [expr {$top + 2.95}] [expr {$top + 3.3}]
+    }
 
-    # stage1p straight up from the ota pair into M3
-    via2_at [expr {$otax - 6.5}] 0.6 [expr {$mirrory + 0.35}] [expr {$mirrory + 2.45}]
+    # stage1p and stage1n, mirror images: up from the ota drains into the bottom units, across
+    # the channel in metal4 on either side of the shield, and up into the top units
+    via2_at -6.5 0.6 [expr {$bottom + 0.35}] [expr {$bottom + 2.45}]
+    via2_at 6.5 0.6 [expr {$bottom + 0.35}] [expr {$bottom + 2.45}]
+    metal4_line -6.8 [expr {$channel + 0.55}] 3.2 [expr {$channel + 1.15}]
+    metal4_line -3.2 [expr {$channel - 1.15}] 6.8 [expr {$channel - 0.55}]
+    via3_at -6.5 [expr {$channel + 0.85}]
+    via3_at 2.9 [expr {$channel + 0.85}]
+    via3_at 6.5 [expr {$channel - 0.85}]
+    via3_at -2.9 [expr {$channel - 0.85}]
+    metal3_column 2.9 0.6 [expr {$channel + 0.55}] [expr {$top + 2.55}]
+    metal3_column -2.9 0.6 [expr {$channel - 1.15}] [expr {$top + 2.55}]
+    via2_at 2.9 0.6 [expr {$top + 0.35}] [expr {$top + 2.45}]
+    via2_at -2.9 0.6 [expr {$top + 0.35}] [expr {$top + 2.45}]
 
-    # stage1n through the channel to M4
-    rect m2 [expr {$otax + 6.1}] $channel_bottom 20.3 $channel_top
-    via2_at [expr {$otax + 6.5}] 0.6 $channel_bottom $channel_top
-    metal3_column 20.0 0.6 $channel_bottom [expr {$mirrory + 2.55}]
-    via2_at 20.0 0.6 $channel_bottom $channel_top
-    via2_at 20.0 0.6 [expr {$mirrory + 0.35}] [expr {$mirrory + 2.45}]
+    # nd: one column through the middle well gaps up to the drain of M5, joined over the vdd lines
+    # by metal4 to the diodes M7; each line crosses both stage1 columns of its row
+    metal3_column 0.0 0.6 [expr {$bottom - 3.95}] [expr {$lower + 1.85}]
+    via2_at 0.0 0.6 [expr {$lower + 0.85}] [expr {$lower + 1.75}]
+    foreach {x y x1 x2} [list -14.1 $top -14.4 3.5 14.1 $bottom -7.2 14.4] {
+        metal4_line $x1 [expr {$y - 1.7}] $x2 [expr {$y - 1.1}]
+        via3_at 0.0 [expr {$y - 1.4}]
+        via3_at $x [expr {$y - 1.4}]
+        metal3_column $x 0.6 [expr {$y - 1.7}] [expr {$y + 2.55}]
+        via2_at $x 0.6 [expr {$y + 0.35}] [expr {$y + 2.45}]
+    }
 
-    # ndummy up from the error pair into M8, its drain and its well ring
-    set column [expr {$errorx - 6.5}]
-    via2_at $column 0.6 [expr {$mirrory + 0.35}] [expr {$mirrory + 2.45}]
-    via1 x [expr {$column - 0.25}] [expr {$mirrory - 3.88}] [expr {$column + 0.25}] [expr {$mirrory - 3.62}]
-    rect m2 [expr {$column - 0.3}] [expr {$mirrory - 3.95}] [expr {$column + 0.3}] [expr {$mirrory - 3.55}]
-    via2_at $column 0.6 [expr {$mirrory - 3.9}] [expr {$mirrory - 3.6}]
+    # well lines of M3, M4 and M7 to nd
+    foreach y [list $bottom $top] {
+        via2_at 0.0 0.6 [expr {$y - 3.9}] [expr {$y - 3.6}]
+    }
+
+    # ndummy: from the drain of M6 down into both dummy diodes, their drains and well lines
+    foreach {x y} [list 11.6 $top -11.6 $bottom] {
+        metal3_column $x 0.6 [expr {$y - 3.95}] [expr {$lower - 0.75}]
+        via2_at $x 0.6 [expr {$y - 3.9}] [expr {$y - 3.6}]
+        via2_at $x 0.6 [expr {$y + 0.35}] [expr {$y + 2.45}]
+        via2_at $x 0.6 [expr {$lower - 1.75}] [expr {$lower - 0.85}]
+    }
 
     # ports, in the schematic's order
     set index 1
     foreach {name layer x1 y1 x2 y2} [list \
-        vdd m2 -26.7 [expr {$mirrory - 2.55}] 26.7 [expr {$mirrory - 0.25}] \
-        vss m1 [expr {$otax - 12.295}] [expr {$otay - 8.4}] [expr {$otax + 12.295}] [expr {$otay - 7.455}] \
-        inp m3 [expr {$otax - 10.2}] [expr {$otay - 0.7}] [expr {$otax - 9.8}] [expr {$otay + 7.4}] \
-        inn m3 [expr {$otax + 9.8}] [expr {$otay - 7.4}] [expr {$otax + 10.2}] [expr {$otay + 0.7}] \
-        stage1p m3 [expr {$otax - 6.8}] [expr {$otay + 7.6}] [expr {$otax - 6.2}] [expr {$otay + 8.2}] \
-        stage1n m2 [expr {$otax + 6.8}] $channel_bottom 19.7 $channel_top \
-        cms m3 [expr {$errorx + 9.8}] [expr {$errory - 0.7}] [expr {$errorx + 10.2}] [expr {$errory + 5.4}] \
-        vcm m3 [expr {$errorx - 10.2}] [expr {$errory - 5.4}] [expr {$errorx - 9.8}] [expr {$errory + 0.7}] \
-        vbg m2 -28.0 [expr {$mirrory + 2.85}] 28.0 [expr {$mirrory + 3.4}] \
-        tail m3 [expr {$otax - 1.8}] [expr {$otay - 4.6}] [expr {$otax - 0.8}] [expr {$otay + 4.6}] \
-        etail m3 [expr {$errorx - 1.8}] [expr {$errory - 3.3}] [expr {$errorx - 0.8}] [expr {$errory + 3.3}] \
-        nd m2 -12.3 [expr {$mirrory + 0.25}] -2.1 [expr {$mirrory + 2.55}] \
-        nw m2 -28.0 [expr {$mirrory + 3.55}] 28.0 [expr {$mirrory + 3.95}] \
-        ndp m3 [expr {$errorx + 6.2}] [expr {$errory - 4.6}] [expr {$errorx + 6.8}] [expr {$errory + 4.6}]] {
+        vdd m3 -18.945 [expr {$channel - 1.0}] -18.345 [expr {$channel + 1.0}] \
+        vss m1 -12.295 [expr {$otay - 8.4}] 12.295 [expr {$otay - 7.455}] \
+        inp m3 -10.2 [expr {$otay - 0.7}] -9.8 [expr {$otay + 7.4}] \
+        inn m3 9.8 [expr {$otay - 7.4}] 10.2 [expr {$otay + 0.7}] \
+        stage1p m3 -6.8 [expr {$otay + 7.8}] -6.2 [expr {$otay + 8.0}] \
+        stage1n m3 6.2 [expr {$otay + 7.8}] 6.8 [expr {$otay + 8.0}] \
+        cms m3 9.8 [expr {$errory - 0.7}] 10.2 [expr {$errory + 5.4}] \
+        vcm m3 -10.2 [expr {$errory - 5.4}] -9.8 [expr {$errory + 0.7}] \
+        vbg m3 -9.7 [expr {$channel - 1.0}] -9.1 [expr {$channel + 1.0}] \
+        tail m3 -1.8 [expr {$otay - 4.6}] -0.8 [expr {$otay + 4.6}] \
+        etail m3 -1.8 [expr {$errory - 3.3}] -0.8 [expr {$errory + 3.3}] \
+        nd m3 -0.3 [expr {$top + 4.6}] 0.3 [expr {$top + 4.8}]] {
         pin $name $layer $x1 $y1 $x2 $y2 $index
         incr index
     }

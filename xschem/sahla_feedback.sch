@@ -7,7 +7,7 @@ E {}
 T {string: res_high_po 1.41 um wide in units of 20 kOhm (L = 85.63 um at tt, heads included)} 0 -220 0 0 0.3 0.3 {}
 T {1.41 um is the narrowest standard width that holds the gain-8 ratio mismatch within 0.8 % at 3 sigma (0.7 % per side, against 1.2 % at 0.69 um)} 0 -190 0 0 0.3 0.3 {}
 T {R1 is one unit less the sensor's own 500 Ohm} 0 -160 0 0 0.3 0.3 {}
-T {switches: nfet_01v8_lvt 1.8/0.15 gives 1.5 kOhm at ss_cold (vdig = 1.6 V). The threshold there is 0.76 V with the 0.6 V body bias, so the overdrive is only 0.24 V, and the margin covers threshold mismatch and a tap some 20 mV off 0.6 V} 0 220 0 0 0.3 0.3 {}
+T {switches: nfet_01v8_lvt 4/0.15 gives 1.30 kOhm at ss_cold (vdig = 1.6 V) with the sensor at 0.75 V, the top of its common-mode range, which puts the gain-8 tap at 0.733 V. The threshold there is 0.76 V with body bias, so the overdrive is only 0.1 V, and the margin covers threshold mismatch and a tap 18 mV higher (1.52 kOhm). 1.8 um read 3.48 kOhm there} 0 220 0 0 0.3 0.3 {}
 T {pfet_01v8_lvt of the same width at its least length, so that its overlap charge offsets the nfet's at each gate edge} 0 250 0 0 0.3 0.3 {}
 T {C3 across R3: 210 fF, so that R3 C3 = (Ra + R2) C at tap B with 0.3 pF assumed at the OTA gate and 0.12 pF of switch, wire and string capacitance} 0 470 0 0 0.3 0.3 {}
 T {no capacitor across R2: tap A sees 17.8 kOhm, a pole near 30 MHz, and one there would detune the gain-2 divider} 0 500 0 0 0.3 0.3 {}
@@ -57,29 +57,29 @@ C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=R3_6 W=1.41 L=85.63 model=res_
 C {lab_pin.sym} 1000 -30 0 1 {name=l25 lab=r3_5}
 C {lab_pin.sym} 1000 30 0 1 {name=l26 lab=vout}
 C {lab_pin.sym} 980 0 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 330 0 0 {name=M8N L=0.15 W=1.8 nf=1 mult=1
-ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0.161 nrs=0.161 sa=0 sb=0 sd=0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 330 0 0 {name=M8N L=0.15 W=4 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 300 0 1 {name=l28 lab=tapa}
 C {lab_pin.sym} 180 330 0 0 {name=l29 lab=g8}
 C {lab_pin.sym} 220 360 0 1 {name=l30 lab=tap}
 C {lab_pin.sym} 220 330 0 1 {name=l31 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 330 0 0 {name=M8P L=0.35 W=1.8 nf=1 mult=1
-ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0.161 nrs=0.161 sa=0 sb=0 sd=0
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 330 0 0 {name=M8P L=0.35 W=4 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 300 0 1 {name=l32 lab=tapa}
 C {lab_pin.sym} 380 330 0 0 {name=l33 lab=g8b}
 C {lab_pin.sym} 420 360 0 1 {name=l34 lab=tap}
 C {lab_pin.sym} 420 330 0 1 {name=l35 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 330 0 0 {name=M2N L=0.15 W=1.8 nf=1 mult=1
-ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0.161 nrs=0.161 sa=0 sb=0 sd=0
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 330 0 0 {name=M2N L=0.15 W=4 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 300 0 1 {name=l36 lab=tapb}
 C {lab_pin.sym} 580 330 0 0 {name=l37 lab=g2}
 C {lab_pin.sym} 620 360 0 1 {name=l38 lab=tap}
 C {lab_pin.sym} 620 330 0 1 {name=l39 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 330 0 0 {name=M2P L=0.35 W=1.8 nf=1 mult=1
-ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0.161 nrs=0.161 sa=0 sb=0 sd=0
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 330 0 0 {name=M2P L=0.35 W=4 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 300 0 1 {name=l40 lab=tapb}
 C {lab_pin.sym} 780 330 0 0 {name=l41 lab=g2b}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {one inverter for the complement, two for the true gate, so that both edges of a transmission gate land together} 0 -180 0 0 0.3 0.3 {}
-T {complement inverter 0.52/1.55 matched to the true path within 15 ps at tt, ss_cold and ff_hot, with both strings and the wire as load} 0 -150 0 0 0.3 0.3 {}
-T {output inverters 1/2 give edges of 0.2 to 0.4 ns into about 50 fF} 0 -120 0 0 0.3 0.3 {}
+T {complement inverter 0.54/1.6 matched to the true path within 16 ps at tt, ss_cold and ff_hot, with both strings and the wire as load; 0.52/1.55 left 22 ps once the switches grew to 4 um} 0 -150 0 0 0.3 0.3 {}
+T {output inverters 1/2 give edges of 0.2 to 0.4 ns into about 55 fF} 0 -120 0 0 0.3 0.3 {}
 T {estimated wire loads, 40 fF for each gate line run to both feedback strings} 200 620 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -60 0 0 {name=p1 lab=vdig}
 C {iopin.sym} 0 -40 0 0 {name=p2 lab=vss}
@@ -44,15 +44,15 @@ C {lab_pin.sym} 420 70 0 1 {name=l13 lab=g2}
 C {lab_pin.sym} 380 100 0 0 {name=l14 lab=sel2b}
 C {lab_pin.sym} 420 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 420 100 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M2CP L=0.15 W=1.55 nf=1 mult=1
-ad=0.4495 as=0.4495 pd=3.68 ps=3.68 nrd=0.187 nrs=0.187 sa=0 sb=0 sd=0
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M2CP L=0.15 W=1.6 nf=1 mult=1
+ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.181 nrs=0.181 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l17 lab=vdig}
 C {lab_pin.sym} 580 0 0 0 {name=l18 lab=sel2}
 C {lab_pin.sym} 620 30 0 1 {name=l19 lab=g2b}
 C {lab_pin.sym} 620 0 0 1 {name=l20 lab=vdig}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M2CN L=0.15 W=0.52 nf=1 mult=1
-ad=0.1508 as=0.1508 pd=1.62 ps=1.62 nrd=0.558 nrs=0.558 sa=0 sb=0 sd=0
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M2CN L=0.15 W=0.54 nf=1 mult=1
+ad=0.1566 as=0.1566 pd=1.66 ps=1.66 nrd=0.537 nrs=0.537 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l21 lab=g2b}
 C {lab_pin.sym} 580 100 0 0 {name=l22 lab=sel2}
@@ -86,15 +86,15 @@ C {lab_pin.sym} 420 370 0 1 {name=l37 lab=g8}
 C {lab_pin.sym} 380 400 0 0 {name=l38 lab=sel8b}
 C {lab_pin.sym} 420 430 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 420 400 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M8CP L=0.15 W=1.55 nf=1 mult=1
-ad=0.4495 as=0.4495 pd=3.68 ps=3.68 nrd=0.187 nrs=0.187 sa=0 sb=0 sd=0
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M8CP L=0.15 W=1.6 nf=1 mult=1
+ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.181 nrs=0.181 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l41 lab=vdig}
 C {lab_pin.sym} 580 300 0 0 {name=l42 lab=sel8}
 C {lab_pin.sym} 620 330 0 1 {name=l43 lab=g8b}
 C {lab_pin.sym} 620 300 0 1 {name=l44 lab=vdig}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M8CN L=0.15 W=0.52 nf=1 mult=1
-ad=0.1508 as=0.1508 pd=1.62 ps=1.62 nrd=0.558 nrs=0.558 sa=0 sb=0 sd=0
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M8CN L=0.15 W=0.54 nf=1 mult=1
+ad=0.1566 as=0.1566 pd=1.66 ps=1.66 nrd=0.537 nrs=0.537 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l45 lab=g8b}
 C {lab_pin.sym} 580 400 0 0 {name=l46 lab=sel8}
