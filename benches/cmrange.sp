@@ -3,7 +3,7 @@ gain and output common mode at both ends of the sensor common-mode range
 .include $ROOT/spice/sahla.spice
 .include $ROOT/benches/adc_load.spice
 
-.param gain8=1 sensorcm=0.57
+.param gain8=1 sensorcm=0.50
 
 xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel8 sahla
 
@@ -35,7 +35,7 @@ xadcn voutn samplen vref vdig 0 0 vdig vdig 0 adc_side
 set num_threads=1
 save voutp voutn
 
-* low end, 0.57 V
+* low end, 0.50 V
 * output common mode at gain 8, whose tap follows the sensor most closely
 tran 100n 10u
 let outcm = (v(voutp)+v(voutn))/2

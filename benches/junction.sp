@@ -4,11 +4,7 @@ forward well current of the bulk-driven mirror
 .include $ROOT/benches/adc_load.spice
 
 xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel8
-+ inp inn inp inn cms cms nd nw ndp sahla_amp
-
-* well current and mirror input current
-vwell nw nd 0
-vmirror nd ndp 0
++ inp inn inp inn cms cms sahla_amp
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -37,13 +33,17 @@ xadcn voutn samplen vref vdig 0 0 vdig vdig 0 adc_side
 
 .control
 set num_threads=1
-save vwell#branch vmirror#branch
+set filetype=ascii
+
+* the kit's BSIM4 devices give only [id] under savecurrents, and ngspice saves nothing by
+* wildcard, so measure.junction names [ibs], [ibd], [id] and [vds] of the core's devices
+* from cells.spice in $junction_saves; a save inside the sourced script would not hold
+shell env PYTHONPATH=$ROOT python3 -m measure.junction cells.spice --cell sahla_core --core xdut.xcore --node nd --gate cms --saves junction_saves.cir
+source junction_saves.cir
+save $junction_saves
 
 * settled transient from the operating point, sensor at 0 V, gain 8
 tran 100n 10u
-meas tran well_avg avg vwell#branch from=8u to=10u
-meas tran mirror_avg avg vmirror#branch from=8u to=10u
-let forward_ratio_pct = 100*well_avg/mirror_avg
-echo "forward_ratio_pct = $&forward_ratio_pct"
+write junction.raw
 .endc
 .end

@@ -1,15 +1,15 @@
 current ratio of the bulk-driven mirror in sahla_core
-xdut vdd 0 common common stage1p stage1n common common vbg tail etail joined joined ndp sahla_core
+xdut vdd 0 common common stage1p stage1n common common vbg tail etail nd sahla_core
 
-* diode current, taken where the error pair draws it from the joined diode node
-vdiode joined ndp 0
+* error pair turned off, its design current drawn from the diode node instead
+vetail etail 0 {vdd}
+idiode nd 0 10u
 
 * supply, inputs and tails
 vdd vdd 0 {vdd}
 vcommon common 0 0.6
 vtail tail tailsink 0
 itail tailsink 0 20u
-ietail etail 0 20u
 
 * first-stage outputs held at the loads' source-to-drain voltage at tt
 vloadp stage1p 0 {vdd-0.57}
@@ -17,20 +17,19 @@ vloadn stage1n 0 {vdd-0.57}
 
 * servo on vbg, holding the diode's source-to-drain voltage at 0.25 V as the replica does
 vtarget vdd target 0.25
-gservo 0 vbg joined target 10u
+gservo 0 vbg nd target 10u
 cservo vbg 0 10p
 
 .control
 set num_threads=1
-save i(vdiode) i(vloadp) i(vloadn) i(vtail)
+save i(vloadp) i(vloadn) i(vtail)
 
 * each load carries its stage1 source current plus its half of the pair's tail current
 tran 0.1u 40u
-meas tran diode avg i(vdiode) from=30u to=40u
 meas tran loadp avg i(vloadp) from=30u to=40u
 meas tran loadn avg i(vloadn) from=30u to=40u
 meas tran pair avg i(vtail) from=30u to=40u
-let mirror_ratio = (loadp + loadn + pair)/(2*diode)
+let mirror_ratio = (loadp + loadn + pair)/(2*10u)
 echo "mirror_ratio = $&mirror_ratio"
 .endc
 .end

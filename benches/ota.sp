@@ -1,7 +1,7 @@
 open-loop distortion of the OTA at 0.2 V per side
 * the loop is closed through the inductors at dc and open at the signal frequency
-xbias vdd vss ibias tail etail nbias vbg sahla_bias
-xcore vdd vss inp inn stage1p stage1n cms reference vbg tail etail nd nd nd sahla_core
+xbias vdd vss ibias tail etail nbias vbg inp inn reference sahla_bias
+xcore vdd vss inp inn stage1p stage1n cms reference vbg tail etail nd sahla_core
 xstage2 vdd vss stage1p stage1n voutp voutn nbias cms vbg sahla_stage2
 xsense voutp voutn cms vcm reference vss sahla_cmsense
 
@@ -15,10 +15,11 @@ rsensorp sensorp sensor 500
 rsensorn sensorn sensor 500
 vsensor sensor vss 0.6
 
+* 1 uF is 8 Ohm at 20 kHz; 1 F stalled the time step on the extracted core
 lservop tapp inp 1e6
 lservon tapn inn 1e6
-cdrivep inp drivep 1
-cdriven inn driven 1
+cdrivep inp drivep 1u
+cdriven inn driven 1u
 vdrivep drivep vss dc 0 ac 0.5 sin(0 1e-3 20k)
 edriven driven vss drivep vss -1
 

@@ -1,7 +1,10 @@
-tap switch on-resistance of sahla_feedback
-.param sel8=1
+tap switch on-resistance of sahla_feedback at both ends of the sensor's common-mode range
+.param sel8=1 sensorcm=0.50
 vdd vdd 0 {vdd}
-vin vin 0 0.6
+
+* sensor leg of 500 Ohm at each end of its common-mode range, output on vcm
+vsensor sensor 0 {sensorcm}
+rsensor sensor vin 500
 vout vout 0 0.6
 xfeedback vin vout tap g2 g2b g8 g8b vdd 0 sahla_feedback
 
@@ -11,26 +14,45 @@ vg8b g8b 0 {vdig*(1-sel8)}
 vg2 g2 0 {vdig*(1-sel8)}
 vg2b g2b 0 {vdig*sel8}
 
-* ac current only, so the tap stays at exactly 0.6 V. A dc current of 1 uA would move it by tens of
-* millivolts, and at ss_cold the on-resistance changes by about 0.4 % per millivolt there.
+* ac current only, so the tap stays where the string puts it: 0.511 and 0.733 V at tap A, 0.533 and
+* 0.700 V at tap B. A dc current of 1 uA would move it by tens of millivolts, and at ss_cold the
+* on-resistance changes by about 0.9 % per millivolt at 0.733 V.
 itap 0 tap dc 0 ac 1
 
 .control
 set num_threads=1
 ac lin 1 1 1
-let ron8 = real(v(tap) - v(xfeedback.tapa))/1k
-echo "ron_g8_kohm = $&ron8"
+let ron8low = real(v(tap) - v(xfeedback.tapa))/1k
+echo "ron_g8_low_kohm = $&ron8low"
 
 alterparam sel8=0
 reset
 ac lin 1 1 1
-let ron2 = real(v(tap) - v(xfeedback.tapb))/1k
-echo "ron_g2_kohm = $&ron2"
+let ron2low = real(v(tap) - v(xfeedback.tapb))/1k
+echo "ron_g2_low_kohm = $&ron2low"
 
-let ron = ac1.ron8
-if ron2 > ron
-  let ron = ron2
+alterparam sensorcm=0.75
+reset
+ac lin 1 1 1
+let ron2high = real(v(tap) - v(xfeedback.tapb))/1k
+echo "ron_g2_high_kohm = $&ron2high"
+
+alterparam sel8=1
+reset
+ac lin 1 1 1
+let ron8high = real(v(tap) - v(xfeedback.tapa))/1k
+echo "ron_g8_high_kohm = $&ron8high"
+
+* the worse tap at each end
+let ronlow = ac1.ron8low
+if ac2.ron2low > ronlow
+  let ronlow = ac2.ron2low
 end
-echo "ron_kohm = $&ron"
+echo "ron_low_kohm = $&ronlow"
+let ronhigh = ac4.ron8high
+if ac3.ron2high > ronhigh
+  let ronhigh = ac3.ron2high
+end
+echo "ron_high_kohm = $&ronhigh"
 .endc
 .end

@@ -9,7 +9,7 @@ STEADY = 1e-3
 def steady(time, expected, instant, window, value):
     """True when expected stays within STEADY of value over [instant - window, instant]."""
     inside = (time >= instant - window) & (time <= instant)
-    ends = at(time, expected, [instant - window, instant], what="settle window start")
+    ends = at(time, expected, [instant - window, instant], what="track phase start")
     span = np.concatenate((expected[inside], ends))
     return np.max(np.abs(span - value)) <= STEADY
 
@@ -17,25 +17,25 @@ def steady(time, expected, instant, window, value):
 def held_ready(time, ready, instant, window):
     """True when ready stays above one half over [instant - window, instant]."""
     inside = (time >= instant - window) & (time <= instant)
-    ends = at(time, ready, [instant - window, instant], what="ready window start")
+    ends = at(time, ready, [instant - window, instant], what="track phase start")
     return np.min(np.concatenate((ready[inside], ends))) > 0.5
 
 
-def sample_error(time, sampled, expected, start, period, phase, count, window, full_scale,
-                 ready=None):
+def sample_error(time, sampled, expected, start, period, phase, count, full_scale, ready=None):
     """Worst error in % of full scale, the number of samples counted and the worst instant.
 
-    With ready given, a sample counts only where ready has also stayed high over the window.
+    Sample k tracks from start + k*period and is taken phase later. It counts where the expected
+    output stays steady through that track phase and, with ready given, ready stays high through it.
     """
-    if window < 0:
-        raise MeasureError("the settle window must not be negative")
+    if phase <= 0:
+        raise MeasureError("the phase must be positive, since the track phase ends there")
     if full_scale <= 0:
         raise MeasureError("the full scale must be positive")
     instants, samples = sample(time, sampled, start, period, phase, count)
     targets = at(time, expected, instants)
-    counted = [k for k in range(count) if steady(time, expected, instants[k], window, targets[k])]
+    counted = [k for k in range(count) if steady(time, expected, instants[k], phase, targets[k])]
     if ready is not None:
-        counted = [k for k in counted if held_ready(time, ready, instants[k], window)]
+        counted = [k for k in counted if held_ready(time, ready, instants[k], phase)]
     if len(counted) < 4:
         raise MeasureError(f"only {len(counted)} samples fall where the expected output is steady")
 
@@ -53,7 +53,6 @@ def main(argv):
     parser.add_argument("--period", type=float, required=True)
     parser.add_argument("--phase", type=float, required=True)
     parser.add_argument("--count", type=int, required=True)
-    parser.add_argument("--settle", type=float, required=True)
     parser.add_argument("--full-scale", type=float, required=True)
     parser.add_argument("--ready")
     parser.add_argument("--name", required=True)
@@ -62,7 +61,7 @@ def main(argv):
     columns = ["time", args.sample, args.expect] + ([args.ready] if args.ready else [])
     time, sampled, expected, *ready = read(args.file, columns)
     error, counted, instant = sample_error(time, sampled, expected, args.start, args.period,
-                                           args.phase, args.count, args.settle, args.full_scale,
+                                           args.phase, args.count, args.full_scale,
                                            ready[0] if ready else None)
     return [(args.name, error), ("counted_samples", counted), ("worst_time_us", instant * 1e6)]
 

@@ -6,20 +6,27 @@ from measure import MeasureError
 from measure.samples import main, sample_error
 
 TIME = np.round(np.arange(0, 120.01e-6, 0.05e-6), 12)
-OPTIONS = {"start": 20e-6, "period": 10e-6, "phase": 2e-6, "count": 8, "settle": 5e-6, "full-scale": 0.8}
+OPTIONS = {"start": 20e-6, "period": 10e-6, "phase": 2e-6, "count": 8, "full-scale": 0.8}
+ARGUMENTS = ["--sample", "v(sample)", "--expect", "v(expect)", "--start", 20e-6, "--period", 10e-6,
+             "--phase", 2e-6, "--count", 8, "--full-scale", 0.8, "--name", "error_pct"]
 
 
 def expected_output():
-    # 0.2 V, stepping to 0.5 V over 58.0 to 58.1 us
-    return np.interp(TIME, [0, 58e-6, 58.1e-6, 1], [0.2, 0.2, 0.5, 0.5])
+    # samples at 22..92 us, each tracking over the 2 us before it
+    # 0.2 V, stepping to 0.5 V over 58.0 to 58.1 us (before the 62 us track phase)
+    # and to 0.35 V over 80.9 to 81.0 us (inside the 82 us track phase)
+    return np.interp(TIME, [0, 58e-6, 58.1e-6, 80.9e-6, 81e-6, 1], [0.2, 0.2, 0.5, 0.5, 0.35, 0.35])
 
 
-def run_file(path, error):
-    """Sampled output off the expected one by error(t), with a 0.1 V spike at the 62 us sample."""
-    spike = 0.1 * ((TIME >= 61.5e-6) & (TIME <= 62.5e-6))
+def bump(centre, height):
+    return height * ((TIME >= centre - 0.5e-6) & (TIME <= centre + 0.5e-6))
+
+
+def run_file(path, error, extra=0):
+    """Sampled output off the expected one by error(t), with a 0.1 V spike at the 82 us sample."""
     expected = expected_output()
-    return write_wrdata(path, {"time": TIME, "v(sample)": expected + error(TIME) + spike,
-                               "v(expect)": expected})
+    sampled = expected + error(TIME) + bump(82e-6, 0.1) + extra
+    return write_wrdata(path, {"time": TIME, "v(sample)": sampled, "v(expect)": expected})
 
 
 def measure(path, **changes):
@@ -38,7 +45,6 @@ def falling(time):
 
 
 def test_worst_at_last_sample(tmp_path):
-    # samples at 22..92 us, and the 62 us one falls 4 us after the step
     result = measure(run_file(tmp_path / "run.txt", rising))
     assert result["error_pct"] == pytest.approx(0.92e-3 / 0.8 * 100, rel=1e-6)
     assert result["counted_samples"] == 7
@@ -51,25 +57,36 @@ def test_worst_at_first_sample(tmp_path):
     assert result["worst_time_us"] == pytest.approx(22, abs=1e-6)
 
 
-def test_window_reaching_the_step(tmp_path):
-    # a 3.9 us window of the 62 us sample starts where the step ends, so the spike counts
-    result = measure(run_file(tmp_path / "run.txt", rising), settle=3.9e-6)
-    assert result["counted_samples"] == 8
-    assert result["error_pct"] == pytest.approx(100.62e-3 / 0.8 * 100, rel=1e-6)
+def test_step_in_previous_period_judged(tmp_path):
+    # the 62 us sample, 5 mV off, follows the 58 us step by 4 us but tracks a steady input
+    result = measure(run_file(tmp_path / "run.txt", rising, bump(62e-6, 5e-3)))
+    assert result["error_pct"] == pytest.approx(5.62e-3 / 0.8 * 100, rel=1e-6)
+    assert result["counted_samples"] == 7
     assert result["worst_time_us"] == pytest.approx(62, abs=1e-6)
+
+
+@pytest.mark.parametrize("begin, counted", [(59.8e-6, 8), (59.95e-6, 7), (61.9e-6, 7), (62.05e-6, 8)])
+def test_step_against_track_phase(tmp_path, begin, counted):
+    # one 0.1 us step near the 62 us sample, whose track phase runs from 60 us
+    expected = np.interp(TIME, [0, begin, begin + 0.1e-6, 1], [0.2, 0.2, 0.5, 0.5])
+    path = write_wrdata(tmp_path / "run.txt", {"time": TIME, "v(sample)": expected + 0.4e-3,
+                                               "v(expect)": expected})
+    result = measure(path)
+    assert result["counted_samples"] == counted
+    assert result["error_pct"] == pytest.approx(0.05, rel=1e-6)
 
 
 @pytest.mark.parametrize("drift, counted", [(0.9e-3, True), (1.1e-3, False)])
 def test_steady_limit(drift, counted):
-    # expected output drifting by drift over each 5 us window
-    expected = 0.3 + drift * TIME / 5e-6
+    # expected output drifting by drift over each 2 us track phase
+    expected = 0.3 + drift * TIME / 2e-6
     sampled = expected + 0.4e-3
     if counted:
-        error, count, _ = sample_error(TIME, sampled, expected, 20e-6, 10e-6, 2e-6, 8, 5e-6, 0.8)
+        error, count, _ = sample_error(TIME, sampled, expected, 20e-6, 10e-6, 2e-6, 8, 0.8)
         assert (error, count) == (pytest.approx(0.05, rel=1e-6), 8)
     else:
         with pytest.raises(MeasureError, match="only 0 samples"):
-            sample_error(TIME, sampled, expected, 20e-6, 10e-6, 2e-6, 8, 5e-6, 0.8)
+            sample_error(TIME, sampled, expected, 20e-6, 10e-6, 2e-6, 8, 0.8)
 
 
 def test_needs_four_samples(tmp_path):
@@ -79,16 +96,13 @@ def test_needs_four_samples(tmp_path):
         measure(path, count=3)
 
 
-def test_window_before_data(tmp_path):
-    with pytest.raises(MeasureError, match="outside the data"):
-        measure(run_file(tmp_path / "run.txt", rising), start=1e-6, phase=0)
+def test_track_phase_before_data(tmp_path):
+    with pytest.raises(MeasureError, match="track phase start .* outside the data"):
+        measure(run_file(tmp_path / "run.txt", rising), start=-1e-6)
 
 
 def test_command_line(tmp_path):
-    path = run_file(tmp_path / "run.txt", falling)
-    result = command("samples", path, "--sample", "v(sample)", "--expect", "v(expect)", "--start", 20e-6,
-                     "--period", 10e-6, "--phase", 2e-6, "--count", 8, "--settle", 5e-6,
-                     "--full-scale", 0.8, "--name", "error_pct")
+    result = command("samples", run_file(tmp_path / "run.txt", falling), *ARGUMENTS)
     assert figures(result) == {"error_pct": pytest.approx(0.0975, rel=1e-6), "counted_samples": 7,
                                "worst_time_us": pytest.approx(22, abs=1e-6)}
 
@@ -96,18 +110,20 @@ def test_command_line(tmp_path):
 @pytest.mark.parametrize("kind", BAD_INPUTS)
 def test_bad_input(tmp_path, kind):
     path = spoil(run_file(tmp_path / "run.txt", rising), kind)
-    result = command("samples", path, "--sample", "v(sample)", "--expect", "v(expect)", "--start", 20e-6,
-                     "--period", 10e-6, "--phase", 2e-6, "--count", 8, "--settle", 5e-6,
-                     "--full-scale", 0.8, "--name", "error_pct")
-    assert_fails(result)
+    assert_fails(command("samples", path, *ARGUMENTS))
+
+
+@pytest.mark.parametrize("option, value", [("--phase", 0), ("--phase", -2e-6), ("--full-scale", 0)])
+def test_bad_option(tmp_path, option, value):
+    arguments = list(ARGUMENTS)
+    arguments[arguments.index(option) + 1] = value
+    assert_fails(command("samples", run_file(tmp_path / "run.txt", rising), *arguments))
 
 
 def test_missing_expect_column(tmp_path):
-    path = run_file(tmp_path / "run.txt", rising)
-    result = command("samples", path, "--sample", "v(sample)", "--expect", "v(gain_times_input)",
-                     "--start", 20e-6, "--period", 10e-6, "--phase", 2e-6, "--count", 8, "--settle", 5e-6,
-                     "--full-scale", 0.8, "--name", "error_pct")
-    assert_fails(result)
+    arguments = list(ARGUMENTS)
+    arguments[arguments.index("--expect") + 1] = "v(gain_times_input)"
+    assert_fails(command("samples", run_file(tmp_path / "run.txt", rising), *arguments))
 
 
 def ready_file(path, rise):
@@ -119,9 +135,9 @@ def ready_file(path, rise):
                                "ready": ready})
 
 
-@pytest.mark.parametrize("rise, counted", [(36.9e-6, 6), (37.1e-6, 5)])
-def test_ready_window(tmp_path, rise, counted):
-    # samples at 22..92 us with a 5 us window: the 42 us one needs ready from 37 us on
+@pytest.mark.parametrize("rise, counted", [(39.9e-6, 6), (40.1e-6, 5)])
+def test_ready_track_phase(tmp_path, rise, counted):
+    # the 42 us sample needs ready from the start of its track phase at 40 us
     path = ready_file(tmp_path / "run.txt", rise)
     result = measure(path, ready="ready")
     assert result["counted_samples"] == counted
@@ -129,23 +145,21 @@ def test_ready_window(tmp_path, rise, counted):
 
 
 def test_ready_ignored_without_option(tmp_path):
-    result = measure(ready_file(tmp_path / "run.txt", 37e-6))
+    result = measure(ready_file(tmp_path / "run.txt", 40e-6))
     assert result["error_pct"] == pytest.approx(50.4e-3 / 0.8 * 100, rel=1e-6)
     assert result["worst_time_us"] == pytest.approx(22, abs=1e-6)
 
 
-def test_ready_that_falls_again(tmp_path):
-    # a pulse of ready low at 71 us takes out the 72 us sample and no other (5 us windows)
+@pytest.mark.parametrize("low, counted", [(70.5e-6, 7), (66.5e-6, 8)])
+def test_ready_that_falls_again(tmp_path, low, counted):
+    # ready low for 1 us: inside the 72 us track phase it takes out that sample, in the hold before it none
     path = tmp_path / "run.txt"
-    ready = ((TIME < 70.5e-6) | (TIME > 71.5e-6)).astype(float)
+    ready = ((TIME < low) | (TIME > low + 1e-6)).astype(float)
     write_wrdata(path, {"time": TIME, "v(sample)": np.full(TIME.size, 0.3004),
                         "v(expect)": np.full(TIME.size, 0.3), "ready": ready})
-    assert measure(path, ready="ready")["counted_samples"] == 7
+    assert measure(path, ready="ready")["counted_samples"] == counted
 
 
 def test_missing_ready_column(tmp_path):
     path = run_file(tmp_path / "run.txt", rising)
-    result = command("samples", path, "--sample", "v(sample)", "--expect", "v(expect)", "--ready", "ready",
-                     "--start", 20e-6, "--period", 10e-6, "--phase", 2e-6, "--count", 8, "--settle", 5e-6,
-                     "--full-scale", 0.8, "--name", "error_pct")
-    assert_fails(result)
+    assert_fails(command("samples", path, *ARGUMENTS, "--ready", "ready"))

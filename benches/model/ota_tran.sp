@@ -19,10 +19,11 @@ rsensorp sensorp sensor 500
 rsensorn sensorn sensor 500
 vsensor sensor vss 0.6
 
+* 1 uF is 8 Ohm at 20 kHz; 1 F stalled the time step of the model at ff_hot_low
 lservop tapp inp 1e6
 lservon tapn inn 1e6
-cdrivep inp drivep 1
-cdriven inn driven 1
+cdrivep inp drivep 1u
+cdriven inn driven 1u
 vdrivep drivep stepped dc 0 ac 0.5 sin(0 0 20k)
 vstep stepped vss pwl(0 0 1u 0 1.002u {-stepsize} 6u {-stepsize} 6.002u {stepsize})
 edriven driven vss drivep vss -1
