@@ -25,8 +25,9 @@ ss_passives_low           ss       1.14          0     low          1.6
 ff_passives_high          ff       1.26          70    high         1.95
 ========================  =======  ============  ====  ===========  =========
 
-Mismatch rows run 20 samples at tt and give mean minus and plus 3 sigma. The junction row runs
-at 70 C at each corner. A row that stands in signoff/pending reads "open".
+Mismatch rows run 20 samples at tt and give mean minus and plus 3 sigma, or the least and the
+greatest sample where the row holds every sample (psrr_mismatch). The junction row runs at 70 C
+at each corner. A row that stands in signoff/pending reads "open".
 
 """
 
@@ -34,6 +35,11 @@ at 70 C at each corner. A row that stands in signoff/pending reads "open".
 def fail(message):
     print(f"crossings/table.py: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def ends(values):
+    values = sorted(values)
+    return values if len(values) <= 2 else [values[0], values[-1]]
 
 
 def main(run, output):
@@ -62,7 +68,8 @@ def main(run, output):
     for item in items:
         name = item["name"]
         figures = values.get(name, {})
-        cells = [" to ".join(f"{value:.4g}" for value in sorted(figures.get(corner, [])))
+        # a 3 sigma row gives two ends; a row over every sample gives its least and greatest
+        cells = [" to ".join(f"{value:.4g}" for value in ends(figures.get(corner, [])))
                  for corner in CORNERS]
         status = "open" if item.get("pending") else item["status"]
         table.append([name, units.get(name, ""), *cells, status])

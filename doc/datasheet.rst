@@ -83,7 +83,7 @@ vdig                                   1.6       1.8       1.95      V
 temperature                            0                   70        C
 ibias                                            5                   uA
 vcm                                              0.6                 V
-sensor common mode                     0.57      0.6       0.75      V
+sensor common mode                     0.50      0.6       0.75      V
 sensor resistance, differential                  1                   kOhm
 input, differential, gain 2            -0.2                0.2       V
 input, differential, gain 8            -0.05               0.05      V
@@ -91,8 +91,9 @@ load per side, through the ADC switch            2                   pF
 =====================================  ========  ========  ========  =====
 
 The full scale of the ADC is 0.8 V peak to peak, differential, so each output swings from 0.4
-to 0.8 V. Below a sensor common mode of 0.57 V the taps pull the OTA tail out of saturation at
-the slow corner and the output common mode falls fast (the README gives the figures).
+to 0.8 V. The tail current sources are held by replica loops against their drain voltage, so
+the sensor's common mode may be as low as 0.50 V, where the OTA tail runs below its Vdsat at the
+slow corner; near 0.45 V the replica loop runs out of headroom (the README gives the figures).
 
 Electrical characteristics
 --------------------------
@@ -115,32 +116,34 @@ Overload recovery
 
 At gain 8 the sensor is held at twice full scale (0.1 V) of each sign for 10 us and then
 released (benches/overload.sp, ADC switch closed). The differential output clips at 0.790 to
-0.794 V, the output common mode moves by 5.6 mV or less, and the output is back within 1 % of
-full scale after 0.72 to 0.87 us, well inside one conversion (row overload_recovery).
+0.794 V, the output common mode moves by 4.7 mV or less, and the output is back within 1 % of
+full scale after 0.68 to 0.82 us, well inside one conversion (row overload_recovery).
 
 Sensor common-mode range
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The gain errors and the output common mode hold their limits with the sensor biased anywhere
-from 0.57 to 0.75 V (benches/cmrange.sp, the sensor_cm rows of the table).
+from 0.50 to 0.75 V (benches/cmrange.sp, the sensor_cm rows of the table). The tap switches
+stay below 2 kOhm at both ends (rows tap_switch_resistance_low and _high), and the common-mode
+loop gain at 10 Hz stays positive and above 10 at both ends (rows cm_loop_gain_low and _high).
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
 Ripple on vdd at 10 kHz reaches the differential output only through asymmetry, so the
 differential rejection is given over 20 mismatch samples (row psrr_mismatch). At the nominal
-netlist it reads 127 to 138 dB, set only by the asymmetry of the extracted core. The common-mode
+netlist it reads 115 to 117 dB, set only by the asymmetry of the extracted core. The common-mode
 output follows the ripple with the attenuation of row psrr_common_mode (benches/psrr.sp).
 
 Gain change
 ~~~~~~~~~~~
 
 With the logic driving sel2 and sel8 through d_cosim (Icarus) and the kit's cells, the output
-settles to 0.1 % of full scale 2.26 to 2.41 us after the gain pin changes, while ready rises after
+settles to 0.1 % of full scale 2.20 to 2.35 us after the gain pin changes, while ready rises after
 5.44 us (both taps are on together for 0.488 us). Row gain_change_settling gives the margin, and
 row gain_change_overshoot the excursion past the final value with the sensor at gain 8's full scale
 (benches/gainchange.sp, sensor at 50 mV, ADC switch closed). In the whole-circuit function bench
-the ADC keeps converting through the change, and every sample from one conversion after ready on is
+the ADC keeps converting through the change, and every sample tracked while ready is high is
 within the error of row function.
 
 Typical curves
@@ -165,7 +168,7 @@ Differential step response at gain 2 (bench step, ADC switch closed).
 
 THD of the ADC's samples against the differential output amplitude on the model at tt (bench
 model_sweeps, ``make model-sweeps``), at 20 kHz for both gains and at 100 kHz for gain 8. At
-gain 8, 20 kHz and 0.8 Vpp the model reads -86.9 dB, as the transistors do in row thd. Below
+gain 8, 20 kHz and 0.8 Vpp the model reads -86.9 dB, against -87.1 dB on the transistors in row thd. Below
 about -100 dB the points do not fall steadily with the amplitude, and the cause was not
 analysed.
 
@@ -183,13 +186,13 @@ same corner and are corrected until the model's own block figures agree with the
 =================================================  ====================  ====================  ====================
 figure                                             tt                    ss_cold               ff_hot
 =================================================  ====================  ====================  ====================
-gain-8 bandwidth, transistors / model (kHz)        986.7 / 986.9         883.5 / 883.1         1062.6 / 1064.5
-input-referred noise, transistors / model (uV)     12.22 / 12.23         12.07 / 12.08         12.77 / 12.77
-phase margin at gain 2, transistors / model (deg)  72.5 / 72.2           76.4 / 76.3           68.9 / 68.8
+gain-8 bandwidth, transistors / model (kHz)        1047.3 / 1047.1       935.4 / 935.1         1135.0 / 1137.0
+input-referred noise, transistors / model (uV)     12.08 / 12.09         11.88 / 11.90         12.62 / 12.62
+phase margin at gain 2, transistors / model (deg)  69.2 / 69.0           73.5 / 73.3           65.6 / 65.4
 OTA open-loop gain (dB)                            61.9                  62.1                  60.8
-OTA poles (kHz, MHz)                               6.85, 13.99           6.18, 18.31           8.09, 11.49
-OTA slew rate (V/us)                               5.65                  5.15                  6.17
-OTA white noise (nV/rtHz) and 1/f corner (kHz)     15.4, 20.5            14.2, 22.6            17.4, 17.8
+OTA poles (kHz, MHz)                               7.16, 14.01           6.45, 18.32           8.50, 11.52
+OTA slew rate (V/us)                               5.74                  5.05                  6.44
+OTA white noise (nV/rtHz) and 1/f corner (kHz)     15.0, 21.2            13.9, 23.4            17.0, 18.5
 =================================================  ====================  ====================  ====================
 
 The OTA figures are the transistors' from the block benches with the real load. The figures
@@ -200,6 +203,8 @@ Layout
 ------
 
 The OTA pair, its bulk-driven loads and the error pair (sahla_core) are drawn in common centroid
-with dummies, 56.2 by 25.0 um. The other cells are not drawn.
+with dummies, 37.89 by 46.98 um: the two pairs and the mirror (loads, diode and dummy diode, each
+in n-wells of its own) each on one centroid, read from the extraction. The other cells are not
+drawn.
 
 .. image:: sahla_core_layout.png

@@ -2,10 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix now in the design. Every
-figure is from the schematic at tt unless the entry says otherwise, and "extracted" means the
-whole circuit with the drawn sahla_core extracted and the other cells from their schematics. Figures of earlier sizings
-come from design runs that are not kept in the project. Figures of the final design come from
-``signoff run signoff/sahla.toml`` or from the bench named beside them.
+figure is from the schematic at tt unless the entry says otherwise, and "extracted" means the whole
+circuit with the drawn sahla_core extracted and the other cells from their schematics. Figures of
+earlier sizings come from design runs that are not kept in the project. Figures of the final design
+come from ``signoff run signoff/sahla.toml`` or from the bench named beside them.
 
 Mirror gate bias too low
 ------------------------
@@ -62,14 +62,19 @@ Tap switch too narrow
 
 At W = 1.5 um the tap switch read 1.86 kOhm at ss_cold, where the lvt NMOS has only 0.24 V of
 overdrive (threshold 0.76 V with the 0.6 V body bias), too close to the 2 kOhm limit for mismatch
-and a tap slightly off 0.6 V. It is 1.8 um wide and reads 1.50 kOhm (1.62 kOhm at most over 20
-mismatch samples).
+and a tap slightly off 0.6 V. At 1.8 um it read 1.50 kOhm, but only with the sensor at 0.6 V.
+With the sensor at 0.75 V, the top of its accepted range, the gain-8 tap sits at 0.733 V, the
+NMOS keeps about 0.09 V of overdrive, and the switch read 3.48 kOhm at ss_cold; the lvt PMOS
+helps little there, since its body is on vdd. Widening the NMOS to 4 um brought it to
+1.30 kOhm. The switch is now a 4/0.15 um NMOS with a 4/0.35 um PMOS, and the row is taken at
+both ends of the accepted range (tap_switch_resistance_low and tap_switch_resistance_high).
 
 Switch driver skew
 ------------------
 
 The complement inverter of sahla_switch, sized at tt alone, left 26 ps between the true and
-complement edges at ss_cold. Its size (0.52/1.55 um) now balances the three corners within 15 ps.
+complement edges at ss_cold. Sized at 0.52/1.55 um it balanced the three corners within 15 ps,
+until the wider tap switches raised the skew to 22 ps. At 0.54/1.6 um it is 15.3 ps at most.
 
 Common-mode step overshoot
 --------------------------
@@ -88,57 +93,124 @@ alone cut it to 9.0 % at tt and 11.9 % at ff_hot. Both together, as now built in
 (1 pF sense capacitors and a reference network of the same resistors and capacitors), give
 2.8 % at tt and 4.5 % at ff_hot, with 1 % settling in 0.57 us or less (extracted core, rows
 cm_step_overshoot and cm_step_settling). The 1 pF on each output costs 1.7 degrees of
-differential phase margin at ff_hot.
+differential phase margin at ff_hot. The replica loops of the next entry took away the slow part
+of the answer, and the rows now read 0.98 % at tt and 2.79 % at ff_hot, settling in 0.22 us or
+less.
 
 Common-mode loop gain negative at dc
 ------------------------------------
 
-Tian's method at the sense node reads the common-mode loop gain as -78 at 10 Hz (phase -180
-degrees) at tt, -37 at ss_cold and -133 at ff_hot, rising through -90 degrees near 100 kHz to a
-normal crossover near 3 MHz. The loop opened at the sense node holds an unstable inner loop: the
-output common mode reaches the OTA input through the feedback strings, moves the OTA tail drain,
-and changes the tail current through the tail's output conductance (9.7 uS at tt, since the
-tail has 64 mV of Vds above Vdsat). The inner loop is three times weaker at gain 8, where the tap
-follows the output by 1/9 against 1/3 at gain 2, and the dc gain then reads -246 at tt. With an
-ideal tail source in place of the tail the dc gain reads +3745 (phase 0), as for a plain
-negative loop. With the sense node held at a fixed voltage the outputs latch at vss, which is the
-second stable state that the start-up clamp covers; with the ideal tail they follow the sense
-node with high gain instead. Closed, the loop is stable, because its dc gain stays above 1 by 31 dB or more at every
-corner, and the phase margins of the loop bench hold. The modest dc gain shows in the output
-common mode's answer to a change of vcm: a 20 mV step moves it by 19.4 mV at tt and 19.65 mV at
-ff_hot, settled within 2 us and unchanged to 60 us (the step bench run to 60 us). The figures come from design runs of the
-loop bench at the extracted core that are not kept in the project.
+Tian's method at the sense node read the common-mode loop gain at 10 Hz as -78 at tt, -37 at
+ss_cold and -133 at ff_hot (phase -180 degrees), and -22 at ss_cold with the sensor at 0.57 V.
+The loop opened at the sense node holds an inner positive loop: the output common mode reaches
+the OTA inputs through the feedback strings (a third of it at gain 2, a ninth at gain 8), moves
+the OTA tail drain, and changes the tail current through the tail's output conductance (9.7 uS
+at tt). The opened loop then has a right-half-plane pole, and the closed loop held only while
+the dc gain stayed above 1 in magnitude, which no row measured. At a sensor common mode of
+0.40 V the loop bench read a margin of 345 degrees, which passed, because the margin was 180
+degrees plus an unwrapped phase.
+
+With the outer loop through the error amplifier T0 and the inner loop L, the bench reads
+T = T0/(1 - L). An ideal tail gives T0 = +3745 at ss_cold, so the real tail had L near 100 at
+0.6 V and 171 at 0.57 V. The sign turns positive only when L falls below 1, which asks for a
+hundredfold cut in the tail current's dependence on the input common mode. The tail sits in weak
+inversion at 4 to 5 thermal voltages of Vds at ss_cold, where most of its conductance is the
+exp(-Vds/Vt) term of the channel current: a longer device leaves that term as it is, and the
+85 to 110 mV at the tail drain leave no room for a cascode.
+
+The fix holds each tail's current against its drain voltage by a replica loop in sahla_bias.
+A feed of 5 uA from a long lvt PMOS mirror enters the tail's gate node, passes a replica input
+device whose gate is on the OTA inputs (two 20/1 lvt devices, on inp and on inn), and sinks in
+one tail unit (16/2) whose gate is the gate node. The loop sets the gate so that the unit
+carries the feed with its drain where the tail's is, so the tail, four such units, carries four
+feeds at whatever drain voltage the input common mode gives it. Each attempt below was judged by
+the loop bench on the schematic netlists (design runs, not kept).
+
+1. The OTA tail alone on a replica loop, replica input 2 x 16/1. The signed gain turned
+   positive at every corner (+30 at ss_cold, 0.57 V), but the output common mode moved from
+   -0.9 to +4.0 mV at tt (+14.2 mV at 3 sigma) and the common-mode supply rejection fell from 52
+   to 35 dB, because the error tail, still a plain mirror at low Vds, no longer tracked the OTA
+   tail.
+2. The error tail on a replica loop of its own, whose input device (32/1 lvt, the error pair's
+   current density) sits on the reference net, and both feeds from one PMOS mirror. The tails
+   track again: the output common mode reads -2.3 mV at tt and the supply rejection 52.7 dB.
+   The feed mirror went from 8/2 to 16/8 for matching, which took the output common mode's
+   sigma over 20 samples from 3.42 to 2.84 mV.
+3. The replica input width, which sets how exactly the replica's drain follows the tail's. At
+   the pair's current density (2 x 24/1) the cancellation is nearly exact (+3472 at tt) but
+   falls short at ss_cold (-221 at 0.57 V). Narrower devices run at a higher density, so the
+   replica drain sits a few mV below the tail's and the cancellation errs on the safe side: the
+   tail current falls slightly as the inputs rise, a weak negative inner loop. 2 x 16/1 gave +30
+   and 2 x 20/1 gave +136 at ss_cold and 0.57 V, and +69 to +381 over 20 mismatch samples there.
+   2 x 20/1 (1.2 times the pair's density, about 5 mV) is built.
+
+The signed loop gain at 10 Hz is now a row at both ends of the sensor's accepted common-mode
+range (cm_loop_gain_low and cm_loop_gain_high, 10 or more), as is its magnitude, and the loop
+bench wraps every margin into (-180, 180] degrees. The fix costs 15 uA of supply current and
+adds the replica inputs' gate capacitance to the taps, which takes about 3 degrees from the
+differential margin at ff_hot. The common-mode step lost its slow tail: its overshoot fell from
+2.8 to 0.98 % at tt and its 1 % settling from 0.56 to 0.12 us. With the core drawn again (the
+mirror as a common centroid, below) the signed gain at 0.50 V reads +56 at tt, +60 at ss_cold and
++131 at ff_hot, and at 0.75 V +1694 or more (``signoff run signoff/sahla.toml``, extracted core).
+
+The gain change from 8 to 2 now dips 7.0 mV past its final value at ff_hot, 0.87 % of full scale
+against the 1 % of row gain_change_overshoot, where the first drawing with plain tails read
+0.38 %. A run of the gainchange bench at ff_hot with the tap switches at their old 1.8 um read
+0.82 %, so the wider switches add 0.05 points, and with sahla_core from its schematic the row
+reads 0.63 %, so the new drawing's wiring adds 0.24 points. The rest of the rise was not taken
+apart further.
 
 Current-source headroom
 -----------------------
 
-Vds minus Vdsat of every current source and pair, from the operating point of the dc bench with
-the sensor at 0.6 V (schematic netlists, since device parameters need them), at the worst of the
-three corners:
+Vds and Vds minus Vdsat of every current source and pair, from the operating point of the dc
+bench with the sensor at 0.6 V (schematic netlists, since device parameters need them; a copy
+of the dc bench that prints them, not kept), at the worst of the three corners:
 
-==================================  ===========  ============  ===========
-device                              worst corner  Vds (mV)     margin (mV)
-==================================  ===========  ============  ===========
-OTA tail (sahla_bias M2)            ss_cold       106           33
-error tail (sahla_bias M3)          ss_cold       96            23
-replica sink (sahla_bias M4)        ss_cold       165           92
-well sink (sahla_bias M5)           ss_cold       879           806
-second-stage sink                   ff_hot        599           510
-second-stage source                 ss_cold       540           419
-mirror load                         ff_hot        417           337
-mirror diode                        ff_hot        232           152
-OTA pair                            ss_cold       333           288
-error pair                          ss_cold       774           727
-==================================  ===========  ============  ===========
+=====================================  ============  ========  ===========
+device                                 worst corner  Vds (mV)  margin (mV)
+=====================================  ============  ========  ===========
+OTA tail (sahla_bias M2)               ss_cold       104       30
+error tail (sahla_bias M3)             ss_cold       93        18
+OTA replica tail (sahla_bias M13)      ss_cold       101       26
+error replica tail (sahla_bias M15)    ss_cold       92        17
+OTA replica input (sahla_bias M11)     ff_hot        392       333
+error replica input (sahla_bias M14)   ff_hot        402       340
+tail feeds (sahla_bias M9, M10)        ss_cold       492       260
+feed sink (sahla_bias M7)              ss_cold       241       168
+replica sink (sahla_bias M4)           ss_cold       165       92
+well sink (sahla_bias M5)              ss_cold       879       806
+second-stage sink                      ff_hot        598       509
+second-stage source                    ss_cold       542       421
+mirror load                            ff_hot        417       335
+mirror diode                           ff_hot        244       162
+OTA pair                               ss_cold       335       290
+error pair                             ss_cold       768       721
+=====================================  ============  ========  ===========
 
-The two tails are the tightest. They sit in weak inversion, where the drain current saturates
-once Vds exceeds about four thermal voltages (94 mV at 0 C), so both carry nearly their share
-at ss_cold, but their output conductance is high, which is the cause of the entry above. With the
-sensor at 0.57 V, the low end of its accepted range, the OTA tail has 85 mV (12 mV above Vdsat)
-at ss_cold, and the output common mode is 3.8 mV low (row sensor_cm_low_output_cm). Below
-that the tail leaves the share of the error tail that the mirror assumes, and the output common
-mode falls fast: -7.5 mV at 0.55 V and -26 mV at 0.50 V at ss_cold (a sweep of the sensor common
-mode at gain 8 on the schematic, not kept in the project).
+The tails are the tightest, but their replica loops hold their currents into triode. With the
+sensor at 0.50 V, the low end of its accepted range, the OTA tail has 29 mV of Vds at ss_cold,
+73 mV below Vdsat, and still carries four feeds, and the output common mode is within 1 mV. At
+0.45 V the feed into the tail gate runs out of headroom, and the output common mode falls by
+31 mV at ss_cold (a run of the cmrange bench with the low end moved, schematic, not kept).
+Before the replica loops the accepted range began at 0.57 V, and the output common mode fell by
+26 mV at 0.50 V.
+
+Reference noise
+---------------
+
+The comment on the nbias filter of sahla_bias (R1 100 kOhm, C1 0.5 pF) said it kept the
+reference's noise off nbias in band. Its corner is near 3.2 MHz, above both loop bandwidths, so it
+only keeps pick-up above them off nbias. The comment now says so and the filter is as it was.
+Every bench feeds ibias from a noiseless source, so the noise bench was run once with the shot
+noise of 5 uA added to the reference: a 10.346 kOhm resistor (2kT/(qI) at 27 C) whose noise
+current a current-controlled source copies into ibias. At tt and over 10 mismatch samples the
+reference noise added at most 0.0054 uV in quadrature to the 12.0 to 12.2 uV input-referred figure
+(100 Hz to 100 kHz), and at most 0.42 uV to the 338 to 346 uV of differential output noise up
+to 100 MHz; without mismatch it added nothing that the figures resolve. The reference noise
+moves the tails and the feeds alike on both sides, so it reaches the differential output only
+through mismatch. These were copies of the noise bench deck of the sign-off run, with the
+extracted core, not kept.
 
 Drawing the core
 ----------------
@@ -157,6 +229,67 @@ Drawing the core
   tail nodes carry about twice their drawn junction area in the extracted netlist. That is about
   30 fF of extra capacitance on each tail node, which the whole-circuit rows include. The drawing
   was left as it is.
+
+The mirror as a common centroid
+-------------------------------
+
+The first drawing of sahla_core drew the loads M3 and M4 as single 10-finger blocks 43.2 um
+apart, with the diode M7 7.2 um off their centroid. A gradient between the loads reached the
+OTA's offset, and one between the diode and the loads the mirror ratio. The diode node was three
+ports (nd, nw and ndp) joined ideally one level up, so the route from the error pair's drain to
+the diode and the wells was neither drawn nor extracted. stage1n also ran 49 um against 18 um
+for stage1p (6.7 fF more), and the well line ran 0.15 um from vbg for 56 um (23.4 fF).
+
+The core is now a column: the OTA pair at the bottom, the mirror in the middle and the error
+pair at the top. Each mirror device is two units of five 5.5/0.7 um fingers, every unit in an
+n-well of its own, in two rows of four wells (M7 M4 M3 M8 above, M8 M3 M4 M7 below), with a
+poly dummy at each end of every unit. The diode and the loads are now the same size with no
+trim. nd is one drawn net: a metal3 column from the error pair's drains, metal4 to the diode's
+drains, and the six wells of M3, M4 and M7; the two wells of M8 are on its own drain, as the
+schematic ties them. stage1p and stage1n run as mirror images in metal4 with a vss line between
+them (57.67 and 57.41 fF in total on the extraction), vss and vdd lines run between vbg and the
+well lines, and a p-tap ring surrounds the mirror. The cell is 37.89 x 46.98 um (1780.1 um2) with
+421.0 fF of extracted wiring. The mirror ratio at 70 C reads 1.028 to 1.029 on the extraction,
+against 1.017 to 1.018 for the trimmed first drawing (row mirror_ratio, ``signoff run
+signoff/sahla_core.toml``).
+
+``make centroids`` extracts the built GDS with Magic and prints each matched device's centroid,
+the mean of its fingers' positions (layout/centroids.py); the origin is the cell's:
+
+=============  ===========  =======  ======  ======
+group          device       fingers  x (um)  y (um)
+=============  ===========  =======  ======  ======
+OTA pair       M1, M2       16 each  0.000   0.000
+error pair     M5, M6       16 each  0.000   32.800
+mirror         M3, M4, M7   10 each  0.000   17.400
+mirror         M8 (dummy)   10       0.000   17.400
+=============  ===========  =======  ======  ======
+
+Magic extracts the mirror wells as linear area capacitance only. The loop bench therefore adds
+the kit's n-well diode (sky130_fd_pr__model__parasitic__diode_pd2nw) on nd at the six wells'
+drawn area and perimeter (389.8 um2, 193.4 um), reads the diode-node pole from the admittance at
+nd, and runs the common-mode loop again (row cm_phase_margin_well). From the loop bench in
+``signoff run signoff/sahla.toml``, extracted core:
+
+==================================  ========  ========  ========
+figure                              tt        ss_cold   ff_hot
+==================================  ========  ========  ========
+diode-node pole, extraction alone   20.6 MHz  21.8 MHz  19.5 MHz
+diode-node pole, with the diode     16.9 MHz  17.4 MHz  16.4 MHz
+common-mode margin, alone           68.6      72.8      64.5
+common-mode margin, with the diode  66.5      70.5      62.7
+==================================  ========  ========  ========
+
+The drawing met these failures:
+
+- Magic flagged met3.6 (minimum area) on the via stacks that take the vss shield up to metal4.
+  Each stack now has a metal3 pad of 0.6 x 0.6 um.
+- In the first draft the diode's drains reached nd only through the well lines. They now have a
+  metal4 route of their own to the nd column.
+- Magic's .ext file gives positions in the units of its extraction style. layout/centroids.py
+  reads only the kit's ngspice() style, whose unit it knows, and fails on any other.
+- signoff's flattened extraction renames nets, so ``make centroids`` runs an extraction of its
+  own (layout/extract.tcl) on the built GDS.
 
 The model
 ---------
@@ -235,3 +368,23 @@ with hand analysis.
   2.9 kOhm at ss_cold. The bench forces an ac current only.
 - In ngspice, ``alterparam a=1 b=2`` applies only the first assignment, without a message. The
   benches give each parameter its own line.
+- The junction bench read the well current through a 0 V source between two ports of the core
+  that spice/sahla_ota.spice joined, which the drawn core no longer has. It now reads each mirror
+  device's source and drain junction currents ([ibs] and [ibd]) on the diode node. Under
+  savecurrents the kit's devices give only [id], and ngspice saves nothing by wildcard, so
+  measure.junction names every vector from the netlist in a script that the deck sources. A
+  save command inside that script did not take effect, so the script sets a variable that the
+  deck saves. The error pair's [id] came out negative where ngspice had swapped drain and source,
+  so the measurement takes its sign from [vds].
+- The function bench judged a sample only when the expected output had been steady for a whole
+  period before it, so the first sample after each sensor step and the two after the gain change
+  were dropped. It now judges a sample whose expected output stays within 1 mV, and whose ready
+  stays high, through the track phase (1.948 us) before it: 21 of 23 samples.
+- The open-loop distortion bench stalled at tt and ss_cold with the extracted core after the
+  replica loops were added: near 20.23 us the time step fell to a few fs and stayed there, and
+  the run met signoff's time-out. The stall went away when the coupling capacitors to the OTA
+  inputs went from 1 F to 1 uF (8 Ohm at 20 kHz); what in the time-step control made 1 F stall
+  was not traced. Each corner now runs in about 4 s. The model's transient deck
+  (benches/model/ota_tran.sp) stalled the same way in the crossings run, on the model of the
+  second fitting round at ff_hot_low (still running after 120 s, against 1.6 s with 1 uF), and
+  has 1 uF too.

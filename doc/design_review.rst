@@ -5,11 +5,15 @@ The plan was reviewed by reading it against the specification and the locked lim
 design work, once more afterwards (cases 8 and 9) and once after reading the waveforms of the
 closed design (cases 10 to 12). The gain-control logic and the benches that run it through d_cosim
 were read and simulated against the same requirements after they were built (cases 13 to 16). The
-table keeps each fault that was shown, the fix in the design, and the run that covers it. Every
-figure below comes from ``signoff run signoff/sahla.toml`` with the drawn sahla_core extracted and
-the other cells from their schematics, except the failing cases of 13 to 16, which come from
+signed-off design was reviewed once more from its drawn core, the extraction, the benches, their
+waveforms and the model (cases 17 to 23). The table keeps each fault that was shown, the fix in
+the design, and the run that covers it. Every figure in the fix and covered-by columns comes from
+``signoff run signoff/sahla.toml`` of the design as it now stands, with the drawn sahla_core
+extracted and the other cells from their schematics, or from ``signoff run
+signoff/sahla_core.toml`` where the row is the core's. Failing cases of 13 to 16 come from
 ``signoff sim`` runs at tt on the same netlists, of the benches as they then were and of variants
-of them (another sensor level, a mutated copy of the logic).
+of them (another sensor level, a mutated copy of the logic); those of 17 to 23 from the design as
+it was reviewed.
 
 .. list-table::
    :header-rows: 1
@@ -26,16 +30,17 @@ of them (another sensor level, a mutated copy of the logic).
        14 to 17 uVrms of noise.
      - serious
      - The drivers in sahla_switch run from vdig. Each tap switch is an nfet_01v8_lvt of
-       1.8/0.15 um with a pfet_01v8_lvt of the same width.
-     - Row tap_switch_resistance (bench tapswitch, every corner): 1.50 kOhm at ss_cold against
-       2 kOhm. Rows noise_g8 (12.1 uV at ss_cold) and dm_phase_margin (76.4 degrees at ss_cold).
+       4/0.15 um with a pfet_01v8_lvt of 4/0.35 um (case 22).
+     - Rows tap_switch_resistance_low and tap_switch_resistance_high (bench tapswitch, every
+       corner): 1.30 kOhm at worst (ss_cold, sensor at 0.75 V) against 2 kOhm. Rows noise_g8
+       (11.9 uV at ss_cold) and dm_phase_margin (73.5 degrees at ss_cold).
    * - 2
      - Gain 8, 20 kHz, 0.8 Vpp: the distortion budget took the loop gain at the fundamental, and
        with an open-loop HD3 of -40 dB the closed-loop HD3 reaches -58.5 dB.
      - serious
      - The OTA's open-loop HD3 at 0.2 V per side must be -50 dB or better, so the loop gain at 3f
        brings the closed-loop HD3 below -60 dB.
-     - Row ota_open_loop_hd3 (bench ota, every corner): -61.5 dB at ss_cold. Row thd: -70.7 dB at
+     - Row ota_open_loop_hd3 (bench ota, every corner): -61.2 dB at ss_cold. Row thd: -71.1 dB at
        ss_cold.
    * - 3
      - A differential step with the ADC clocked reads as 80 % ringing, and .ac, .noise and the loop
@@ -51,7 +56,7 @@ of them (another sensor level, a mutated copy of the logic).
      - A start-up clamp in sahla_stage2 pulls both first-stage outputs down while cms is below
        0.37 V at tt (0.42 V at ss_cold, 0.30 V at ff_hot).
      - Row startup (four runs: gain 2 and 8, from rest and with the outputs held at vss through
-       the ramp): 1.63 us at ss_cold. Fault clamp_open, which leaves the outputs latched near vss
+       the ramp): 1.61 us at ss_cold. Fault clamp_open, which leaves the outputs latched near vss
        at ss_cold, fails that row (40 us).
    * - 5
      - tt, 20 mismatch samples: an lvt mirror small enough for the diode-node pole leaves 12 mV of
@@ -59,22 +64,23 @@ of them (another sensor level, a mutated copy of the logic).
      - serious
      - The mirror is pfet_01v8. The diode-node pole is raised by the size of the diode, not by
        degenerating the error pair (case 9).
-     - Rows output_cm_mismatch (6.2 mV at 3 sigma), cm_phase_margin (65.3 degrees at ff_hot) and
-       cm_step_ringing (0 %).
+     - Rows output_cm_mismatch (-9.4 mV at 3 sigma), cm_phase_margin (64.5 degrees at ff_hot) and
+       cm_step_ringing (0.09 % at ss_cold).
    * - 6
      - The diode runs at 0.25 V and the loads at 0.5 to 0.63 V, so channel-length modulation puts
        the mirror ratio off by 5 to 7.6 % and the output common mode off by up to 7.6 mV.
      - serious
-     - The loads are 55 um wide against the diode's 56 um, trimmed at tt.
-     - Row output_cm at every corner: -0.93, -0.66 and -0.54 mV at tt, ss_cold and ff_hot. Row
-       mirror_ratio of signoff/sahla_core.toml (the extracted core alone at 70 C): 1.017 to 1.018.
+     - The loads were 55 um wide against the diode's 56 um, trimmed at tt. Drawn as a common
+       centroid (case 17), every mirror device is two units of 5 x 5.5/0.7 um, with no trim.
+     - Row output_cm at every corner: -2.26, -2.41 and -1.76 mV at tt, ss_cold and ff_hot. Row
+       mirror_ratio of signoff/sahla_core.toml (the extracted core alone at 70 C): 1.028 to 1.029.
    * - 7
      - A two-pole loop at 50 degrees swings back 3.2 % after its first peak, so the 2 % ringing
        rows fail while the phase-margin rows pass.
      - minor
      - Both loops target 60 degrees at every corner.
-     - Rows dm_phase_margin and cm_phase_margin (65.3 degrees or more), dm_step_ringing and
-       cm_step_ringing (0.03 % or less).
+     - Rows dm_phase_margin and cm_phase_margin (64.5 degrees or more), dm_step_ringing and
+       cm_step_ringing (0.14 % or less).
    * - 8
      - The start-up figure is the time to settle within 5 mV of the final values. An amplifier
        latched near 0 or 0.25 V has reached its final values at once, so the row reads near 0 us
@@ -101,27 +107,29 @@ of them (another sensor level, a mutated copy of the logic).
      - serious
      - 1 pF sense capacitors, and a replica of the sense network between vcm and the error pair's
        reference gate (design notes, common-mode step overshoot).
-     - Rows cm_step_overshoot (10 % or less: 4.5 % at ff_hot) and cm_step_settling (1 us or less:
-       0.57 us at ff_hot), bench step, every corner.
+     - Rows cm_step_overshoot (10 % or less: 2.8 % at ff_hot) and cm_step_settling (1 us or less:
+       0.22 us at ff_hot), bench step, every corner.
    * - 11
      - The OTA tail drain sits at 0.11 V at ss_cold and the error tail at 0.10 V. A sensor biased
        below 0.6 V lowers the taps and the OTA tail drain with them, so the tail current falls
        below the share that the mirror assumes and the output common mode drops: -26 mV at a
        sensor common mode of 0.50 V at ss_cold.
      - serious
-     - The accepted sensor common-mode range is 0.57 to 0.75 V, stated in the README. Vds minus
-       Vdsat of every current source is in the design notes (23 mV for the error tail at
-       ss_cold, the least).
-     - Rows sensor_cm_low_* and sensor_cm_high_* (bench cmrange, every corner): output common
-       mode -3.8 to +3.6 mV, gain error -1.23 % at worst.
+     - The accepted sensor common-mode range was first 0.57 to 0.75 V. The replica loops of case
+       18 hold each tail's current against its drain voltage, and the range is now 0.50 to
+       0.75 V, stated in the README. Vds minus Vdsat of every current source is in the design
+       notes (17 mV for the error replica tail at ss_cold, the least, at 0.6 V).
+     - Rows sensor_cm_low_* (0.50 V) and sensor_cm_high_* (0.75 V), bench cmrange, every corner:
+       output common mode -2.68 to +0.67 mV, gain error -1.22 % at worst.
    * - 12
      - Tian's method at the sense node reads the common-mode loop gain as -37 at dc at ss_cold:
        the loop opened there holds an inner positive loop through the feedback taps and the OTA
        tail's output conductance, and with the sense node held the outputs latch at vss.
      - minor
-     - None. The closed loop is stable while its dc gain stays above 1, which it does by 31 dB or
-       more at every corner, and the start-up clamp covers the latched state (case 4).
-     - Rows cm_phase_margin and startup. The design notes give the dc loop gains.
+     - None at first: the closed loop is stable while its dc gain stays above 1 in magnitude, and
+       the start-up clamp covers the latched state (case 4). Case 18 showed this fault serious
+       and fixed its cause.
+     - Case 18.
    * - 13
      - The whole-circuit bench took the largest differential output from the gain pin's change to
        the next sensor level. The taps change inside the ADC's reset phase, so the figure read
@@ -154,3 +162,70 @@ of them (another sensor level, a mutated copy of the logic).
      - minor
      - The margin is ready less settling for each change, and the row takes the smaller.
      - Row gain_change_settling.
+   * - 17
+     - The drawn loads M3 and M4 were single 10-finger blocks 43.2 um apart, with the diode M7
+       7.2 um off their centroid, so a gradient between the loads reached the offset and one
+       between diode and loads the output common mode. nd, nw and ndp were three core ports
+       joined ideally one level up, so the diode node was neither drawn nor extracted; stage1n ran
+       49 um against stage1p's 18 um; the wells were extracted as 37.7 fF of area capacitance
+       against about 75 fF from the kit's well diode.
+     - serious
+     - Each mirror device is two units of 5 x 5.5/0.7 um, each unit in a well of its own, in two
+       rows (M7 M4 M3 M8 over M8 M3 M4 M7) on one centroid. nd is one drawn net, the first-stage
+       outputs run as mirror images with a vss line between, and a p-tap ring surrounds the
+       mirror (design notes, the mirror as a common centroid).
+     - ``make centroids``: M1/M2, M5/M6 and M3/M4/M7 each on one point, listed in the design notes.
+       signoff/sahla_core.toml (DRC, LVS, mirror_ratio 1.028 to 1.029). Row cm_phase_margin_well,
+       the loop bench with the kit's n-well diode on nd: 62.7 degrees at ff_hot.
+   * - 18
+     - Tian's method at the sense node read the common-mode loop gain at 10 Hz as -37 at ss_cold
+       (sensor at 0.6 V), -22 at 0.57 V and -7 at 0.50 V, phase -180 degrees: an inner positive
+       loop through the OTA tail's output conductance gave the opened loop a right-half-plane
+       pole, and no row measured the magnitude of T(0). At a sensor common mode of 0.40 V the
+       bench read a margin of 345 degrees, which passed.
+     - serious
+     - Each tail's current is held against its drain voltage by a replica loop in sahla_bias, whose
+       input devices sit on the OTA inputs and on the reference (design notes, three recorded
+       attempts). The loop bench wraps every margin into (-180, 180] degrees.
+     - Rows cm_loop_gain_low and cm_loop_gain_high (signed, 10 or more) and
+       cm_loop_gain_magnitude_low and _high, sensor at 0.50 and 0.75 V, every corner: +56.0 at
+       tt, +60.4 at ss_cold and +130.8 at ff_hot at 0.50 V; +1694 or more at 0.75 V.
+   * - 19
+     - Gain 8, tt: 97 uV of differential output noise over 100 Hz to 100 kHz but 340 uV to
+       100 MHz, all of which the ADC folds into its first Nyquist band.
+     - serious
+     - Open: the sampled-noise row and a design that meets it come in a later change.
+     - signoff/pending, row sampled_noise.
+   * - 20
+     - The model is compared with the transistors on the gain-8 bandwidth, which its fit fixes.
+       Off the fit it errs by 6.3 dB on THD at 100 kHz, 15 % on slew and 72 % on the vcm-step
+       settling.
+     - serious
+     - Open: rows on three figures that the fit does not set, and sweeps at ss_cold, come in a
+       later change.
+     - signoff/pending, row model_agreement.
+   * - 21
+     - The function bench judged a sample only after a whole steady period, so the first sample
+       after every sensor step and the two after the gain change were dropped.
+     - minor
+     - measure.samples judges every sample whose expected output stays within 1 mV, and whose
+       ready stays high, through its track phase. Two of 23 are left out, each named in the
+       README.
+     - Row function (21 samples judged): 0.54 % at ff_hot. tests/test_samples.py.
+   * - 22
+     - Sensor at 0.75 V, gain-8 tap at 0.733 V: the 1.8 um tap switch read 3.48 kOhm at ss_cold
+       against 2 kOhm; the row ran at a 0.6 V tap only.
+     - minor
+     - 4/0.15 um lvt NMOS and 4/0.35 um lvt PMOS; the complement inverter of sahla_switch
+       resized for skew (0.54/1.6 um).
+     - Rows tap_switch_resistance_low (0.50 V: 0.49 kOhm at ss_cold) and
+       tap_switch_resistance_high (0.75 V: 1.30 kOhm at ss_cold).
+   * - 23
+     - The nbias filter of sahla_bias (100 kOhm, 0.5 pF) has its corner near 3.2 MHz, against a
+       comment saying it filters the reference's noise in band, and every bench fed ibias from a
+       noiseless source.
+     - minor
+     - The comment says what the filter does; the filter is unchanged.
+     - One run of the noise bench with 5 uA of shot noise on the reference, at tt and over 10
+       mismatch samples: at most 0.0054 uV added to the input-referred figure (design notes,
+       reference noise).

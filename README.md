@@ -15,6 +15,14 @@ threshold voltage. The mirror follows K. J. Raut and R. V. Kshirsagar, "1V Diffe
 Stage with Bulk-Driven Current Mirror for Low-Voltage Operational Amplifier", Indian Journal of
 Science and Technology, sections 2 and 3.
 
+Both tail current sources, of the OTA pair and of the error pair, sit in sahla_bias and are held
+against their drain voltage by replica loops. Each loop passes a 5 uA feed through a replica of
+its pair's input device (gates on the OTA inputs, or on the reference net for the error pair)
+into one tail unit, and sets the tail's gate so that the unit carries the feed with its drain
+where the tail's drain is. The tail current then does not follow the input common mode, so the
+common-mode loop opened at its sense node holds no inner positive loop, and the sensor's common
+mode may range from 0.50 to 0.75 V.
+
 ```
  vinp/vinn ──► sahla_feedback (x2) ── tap ──► sahla_core ──► sahla_stage2 ──► voutp/voutn ──► ADC
                string R1 R2 R3,              OTA pair,       lvt PMOS CS,           │
@@ -23,7 +31,7 @@ Science and Technology, sections 2 and 3.
                    ▲                         pair, diodes    start-up clamp         │
  sel2, sel8 ──► sahla_switch                     ▲  ◄──── cms ──── sahla_cmsense ◄──┘
                                                  │
- ibias ──────► sahla_bias ── tail, etail, nbias, vbg (replica)
+ ibias ──────► sahla_bias ── tail, etail (replica loops), nbias, vbg (mirror gate replica)
 ```
 
 The datasheet is doc/datasheet.rst.
@@ -95,93 +103,124 @@ the reset synchroniser), with no DRC or antenna violation after routing.
 
 ## Sensor common-mode range
 
-The sensor's common mode may lie from 0.57 to 0.75 V. Below 0.57 V the taps pull the OTA tail
-drain under about 85 mV at ss_cold, the tail current falls short of what the common-mode loop
-assumes, and the output common mode drops fast (-7.5 mV at 0.55 V, -26 mV at 0.50 V). The
-project rows sensor_cm_low_* and sensor_cm_high_* hold the gain errors and the output common mode
-at both ends at every corner.
+The sensor's common mode may lie from 0.50 to 0.75 V. At 0.50 V the OTA tail has 29 mV of Vds at
+ss_cold, below its Vdsat, and its replica loop still holds its current. At 0.45 V the feed into
+the tail's gate runs out of headroom and the output common mode falls by 31 mV at ss_cold
+(design notes, current-source headroom). The project rows sensor_cm_low_* (0.50 V) and
+sensor_cm_high_* (0.75 V) hold the gain errors and the output common mode at both ends at every
+corner, and the tap switch and common-mode loop gain rows are taken at both ends too.
 
 ## Results
 
 Every figure below comes from `signoff run signoff/sahla.toml` (the sign-off of `make check`),
 which simulates the drawn sahla_core from its extraction (capacitance only) and the other cells
 from their schematics. The source column says so as "extracted core". Mismatch rows take 20
-seeded samples at tt and give the worst end of mean ± 3 sigma. Rows from tap_switch_resistance
-down are the project's own. The run ends in SIGNOFF PASS, with no row pending.
+seeded samples at tt and give the worst end of mean ± 3 sigma. Rows from
+tap_switch_resistance_low down are the project's own. The run ends in SIGNOFF PASS. The pending
+list (signoff/pending) holds only parts not built yet, under keys of the project's own: the
+sampled-noise row and the model's wider comparison (review cases 19 and 20), the layout of the
+other cells and of the whole IP, the third gain and the chopped input stage.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | gain_error_g2 | within ±2 % | -0.28 % | -0.18 % | -0.44 % | extracted core |
-| gain_error_g8 | within ±2 % | -0.75 % | -0.47 % | -1.19 % | extracted core |
-| gain_error_g2_mismatch | within ±2 % (3 sigma) | -0.53 % | | | extracted core |
-| gain_error_g8_mismatch | within ±2 % (3 sigma) | -1.12 % | | | extracted core |
-| thd (gain 8, 20 kHz, 0.8 Vpp) | -60 dB or less | -86.9 dB | -70.7 dB | -88.8 dB | extracted core |
-| bandwidth_g8 | 400 kHz or more | 987 kHz | 883 kHz | 1063 kHz | extracted core |
-| noise_g8 (100 Hz to 100 kHz) | 25 uVrms or less | 12.2 uV | 12.1 uV | 12.8 uV | extracted core |
-| output_cm | within ±15 mV | -0.93 mV | -0.66 mV | -0.54 mV | extracted core |
-| output_cm_mismatch | within ±15 mV (3 sigma) | -6.2 mV | | | extracted core |
-| junction_current (70 C) | 1 % or less | 0.0039 % | 0.0069 % | 0.0020 % | extracted core |
-| supply_current | 300 uA or less | 111.9 uA | | | extracted core |
-| dm_phase_margin (gain 2) | 50 degrees or more | 72.5 | 76.4 | 68.9 | extracted core |
-| cm_phase_margin | 50 degrees or more | 69.0 | 72.1 | 65.3 | extracted core |
-| dm_step_ringing | 2 % or less | 0.006 % | 0.001 % | 0.028 % | extracted core |
-| cm_step_ringing | 2 % or less | 0 % | 0 % | 0 % | extracted core |
-| startup | 20 us or less | 1.38 us | 1.63 us | 1.11 us | extracted core |
+| gain_error_g8 | within ±2 % | -0.75 % | -0.47 % | -1.18 % | extracted core |
+| gain_error_g2_mismatch | within ±2 % (3 sigma) | -0.54 % | | | extracted core |
+| gain_error_g8_mismatch | within ±2 % (3 sigma) | -1.07 % | | | extracted core |
+| thd (gain 8, 20 kHz, 0.8 Vpp) | -60 dB or less | -87.1 dB | -71.1 dB | -88.9 dB | extracted core |
+| bandwidth_g8 | 400 kHz or more | 1047 kHz | 935 kHz | 1135 kHz | extracted core |
+| noise_g8 (100 Hz to 100 kHz) | 25 uVrms or less | 12.1 uV | 11.9 uV | 12.6 uV | extracted core |
+| output_cm | within ±15 mV | -2.26 mV | -2.41 mV | -1.76 mV | extracted core |
+| output_cm_mismatch | within ±15 mV (3 sigma) | -9.4 mV | | | extracted core |
+| junction_current (70 C) | 1 % or less | 0.023 % | 0.038 % | 0.012 % | extracted core |
+| supply_current | 300 uA or less | 128.5 uA | | | extracted core |
+| dm_phase_margin (gain 2) | 50 degrees or more | 69.2 | 73.5 | 65.6 | extracted core |
+| cm_phase_margin | 50 degrees or more | 68.6 | 72.8 | 64.5 | extracted core |
+| dm_step_ringing | 2 % or less | 0.048 % | 0.012 % | 0.136 % | extracted core |
+| cm_step_ringing | 2 % or less | 0.024 % | 0.091 % | 0.005 % | extracted core |
+| startup | 20 us or less | 1.36 us | 1.61 us | 1.07 us | extracted core |
 | function_typical, function | 1 % or less | 0.34 % | 0.22 % | 0.54 % | extracted core |
-| offset_sigma (stretch) | 2 mV or less | 1.47 mV | | | extracted core |
-| dynamic_range (stretch) | 65 dB or more | 69.3 dB | 69.4 dB | 69.0 dB | model |
-| model_bandwidth | within ±15 % | +0.03 % | -0.04 % | +0.18 % | model against extracted core |
+| offset_sigma (stretch) | 2 mV or less | 1.16 mV | | | extracted core |
+| dynamic_range (stretch) | 65 dB or more | 69.4 dB | 69.5 dB | 69.1 dB | model |
+| model_bandwidth | within ±15 % | -0.01 % | -0.02 % | +0.18 % | model against extracted core |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL in Icarus |
 | flow_setup_slack, flow_hold_slack | 0 ns or more | 1.303, 0.107 ns | | | routed layout, slow and fast libraries |
 | flow_drc, flow_antenna | 0 | 0, 0 | | | routed layout |
-| tap_switch_resistance | 2 kOhm or less | 0.80 kOhm | 1.50 kOhm | 0.64 kOhm | schematic (switch bench) |
-| ota_open_loop_hd3 (0.2 V per side) | -50 dB or less | -64.2 dB | -61.5 dB | -64.9 dB | extracted core |
-| cm_step_overshoot (20 mV on vcm) | 10 % or less | 2.8 % | 1.7 % | 4.5 % | extracted core |
-| cm_step_settling (to 1 %) | 1 us or less | 0.56 us | 0.49 us | 0.57 us | extracted core |
-| sensor_cm_low_output_cm (0.57 V) | within ±15 mV | -2.3 mV | -3.8 mV | -1.3 mV | extracted core |
-| sensor_cm_high_output_cm (0.75 V) | within ±15 mV | 1.9 mV | 3.6 mV | 1.7 mV | extracted core |
-| sensor_cm_low_gain_error_g2, _g8 | within ±2 % | -0.28, -0.74 % | -0.18, -0.46 % | -0.44, -1.18 % | extracted core |
+| tap_switch_resistance_low (sensor at 0.50 V) | 2 kOhm or less | 0.31 kOhm | 0.49 kOhm | 0.27 kOhm | schematic (switch bench) |
+| tap_switch_resistance_high (sensor at 0.75 V) | 2 kOhm or less | 0.42 kOhm | 1.30 kOhm | 0.31 kOhm | schematic (switch bench) |
+| ota_open_loop_hd3 (0.2 V per side) | -50 dB or less | -63.8 dB | -61.2 dB | -64.5 dB | extracted core |
+| cm_step_overshoot (20 mV on vcm) | 10 % or less | 0.98 % | 0.09 % | 2.79 % | extracted core |
+| cm_step_settling (to 1 %) | 1 us or less | 0.12 us | 0.15 us | 0.22 us | extracted core |
+| cm_phase_margin_well (kit's n-well diode on nd) | 50 degrees or more | 66.5 | 70.5 | 62.7 | extracted core |
+| cm_loop_gain_low (signed, 10 Hz, sensor at 0.50 V) | 10 or more | +56.0 | +60.4 | +130.8 | extracted core |
+| cm_loop_gain_high (signed, 10 Hz, sensor at 0.75 V) | 10 or more | +2210 | +2734 | +1694 | extracted core |
+| cm_loop_gain_magnitude_low, _high | 10 or more | 56.0, 2210 | 60.4, 2734 | 130.8, 1694 | extracted core |
+| sensor_cm_low_output_cm (0.50 V) | within ±15 mV | 0.67 mV | 0.47 mV | -0.47 mV | extracted core |
+| sensor_cm_high_output_cm (0.75 V) | within ±15 mV | -2.47 mV | -2.68 mV | -1.88 mV | extracted core |
+| sensor_cm_low_gain_error_g2, _g8 | within ±2 % | -0.27, -0.72 % | -0.17, -0.43 % | -0.43, -1.16 % | extracted core |
 | sensor_cm_high_gain_error_g2, _g8 | within ±2 % | -0.29, -0.79 % | -0.21, -0.57 % | -0.45, -1.22 % | extracted core |
-| model_phase_margin (the model at gain 2) | 50 degrees or more | 72.2 | 76.3 | 68.8 | model |
-| gain_change_settling (margin before ready) | 0 us or more | 3.12 us | 3.01 us | 3.17 us | extracted core |
-| gain_change_overshoot | 1 % or less | 0.19 % | 0.07 % | 0.38 % | extracted core |
+| model_phase_margin (the model at gain 2) | 50 degrees or more | 69.0 | 73.3 | 65.4 | model |
+| gain_change_settling (margin before ready) | 0 us or more | 3.17 us | 3.08 us | 3.23 us | extracted core |
+| gain_change_overshoot | 1 % or less | 0.53 % | 0.27 % | 0.87 % | extracted core |
 | gain_change_gain_error_g8, _g2 | within ±2 % | -0.76, -0.28 % | -0.49, -0.18 % | -1.20, -0.44 % | extracted core |
-| overload_recovery | 3.9 us or less | 0.78 us | 0.87 us | 0.72 us | extracted core |
-| psrr_common_mode (10 kHz) | 40 dB or more | 52.4 dB | 51.8 dB | 52.6 dB | extracted core |
-| psrr_mismatch (10 kHz, every sample) | 60 dB or more | 82.5 dB least | | | extracted core |
+| overload_recovery | 3.9 us or less | 0.73 us | 0.82 us | 0.68 us | extracted core |
+| psrr_common_mode (10 kHz) | 40 dB or more | 52.7 dB | 52.4 dB | 52.9 dB | extracted core |
+| psrr_mismatch (10 kHz, every sample) | 60 dB or more | 83.2 dB least | | | extracted core |
+
+The function bench runs the whole circuit, with the logic in d_cosim and the ADC clocked, through
+23 conversions with sensor steps and a gain change. It judges every sample whose expected output
+stays within 1 mV, and whose ready stays high, through its whole track phase (the 1.948 us up to
+the sample), so a sensor step during the hold phase does not exclude the sample after it. It
+leaves out two of its 23 samples: the first conversion after reset, whose track phase opens
+43 ns before ready rises, and the conversion tracked while ready is low during the gain change.
+
+The junction row sums the source and drain junction currents of the mirror devices whose bulk is
+the diode node, as ngspice reports them for each device ([ibs] and [ibd]), and divides the sum
+by the drain current of the error pair's device on that node (measure.junction, which names every
+vector from the simulated netlist, so it reads the extracted fingers as they come).
 
 `signoff run signoff/sahla_core.toml` judges the drawn core alone: zero DRC errors in KLayout
-and Magic, an LVS match, 398.8 fF of extracted wiring, an area of 1406.8 um², and the
-bulk-driven mirror's current ratio at 70 C (row mirror_ratio, 0.95 to 1.05), 1.017 at tt and
-ss_cold and 1.018 at ff_hot on the extraction (1.017 on the schematic at tt).
+and Magic, an LVS match, 421.0 fF of extracted wiring, an area of 1780.1 um², and the
+bulk-driven mirror's current ratio at 70 C (row mirror_ratio, 0.95 to 1.05): 1.029 at tt, 1.028
+at ss_cold and 1.029 at ff_hot on the extraction. The diode and the loads are equal units with no
+trim, and the loads' larger source-to-drain voltage gives them 2.9 % more current.
 
 The rows that moved with the extraction are below, at their worst corner, against a run of the
-same configuration with sahla_core simulated from its schematic, which has no wire loads. The
-other rows moved by less than 1 % or, for the output common-mode rows, by 0.11 mV or less.
+same configuration with sahla_core simulated from its schematic, which has no wire loads
+(build/scratch/schematic.toml: signoff/sahla.toml without the core's layout and the planted
+faults, a copy that is not kept). The other rows moved by less than 1 % or, for the output
+common-mode rows, by 0.43 mV or less; the model's rows follow the transistors that they are
+fitted to.
 
 | row | corner | schematic core | extracted core |
 |---|---|---|---|
-| junction_current | ss_cold | 0.032 % | 0.0069 % |
-| output_cm_mismatch | tt, 3 sigma | -7.5 mV | -6.2 mV |
-| gain_error_g8_mismatch | tt, 3 sigma | -1.21 % | -1.12 % |
-| offset_sigma | tt | 1.23 mV | 1.47 mV |
-| dm_phase_margin | ff_hot | 70.6 | 68.9 |
-| cm_phase_margin | ff_hot | 67.8 | 65.3 |
-| cm_step_overshoot | ff_hot | 3.1 % | 4.5 % |
-| startup | ss_cold | 1.55 us | 1.63 us |
-| cm_step_settling | ff_hot | 0.52 us | 0.57 us |
-| dm_step_ringing | ff_hot | 0.008 % | 0.028 % |
+| dm_phase_margin | ff_hot | 67.1 | 65.6 |
+| cm_phase_margin | ff_hot | 67.3 | 64.5 |
+| cm_phase_margin_well | ff_hot | 65.3 | 62.7 |
+| model_phase_margin | ff_hot | 67.0 | 65.4 |
+| cm_loop_gain_low | tt | +56.0 | +56.0 |
+| cm_loop_gain_low | ss_cold | +51.8 | +60.4 |
+| cm_step_overshoot | ff_hot | 1.12 % | 2.79 % |
+| cm_step_settling | ff_hot | 0.18 us | 0.22 us |
+| dm_step_ringing | ff_hot | 0.073 % | 0.136 % |
+| gain_change_overshoot | ff_hot | 0.63 % | 0.87 % |
+| startup | ss_cold | 1.52 us | 1.61 us |
+| junction_current | ss_cold | 0.037 % | 0.038 % |
+| output_cm_mismatch | tt, 3 sigma | -10.5 mV | -9.4 mV |
+| gain_error_g8_mismatch | tt, 3 sigma | -1.18 % | -1.07 % |
+| offset_sigma | tt | 1.44 mV | 1.16 mV |
+| psrr_mismatch | tt, least sample | 82.8 dB | 83.2 dB |
 
-The mismatch figures move because the extraction splits each pair into its fingers, each with
-a mismatch draw of its own, so the 20 samples fall differently. The junction figure follows the
-mirror's source junctions: the extraction carries their drawn areas and perimeters (24 um² and
-175 um for the three devices on nw), while the schematic carries the estimate from nf in its
-size lines, which reads higher. The phase margins fall with the wiring capacitance on the
-first-stage outputs (about 55 fF each).
+The mismatch figures move because the extraction splits each device into its fingers, each with
+a mismatch draw of its own, so the 20 samples fall differently. The phase margins fall with the
+wiring capacitance on the first-stage outputs (57.7 and 57.4 fF) and on the diode node (133.1 fF
+of wiring). With the sensor at 0.50 V the signed common-mode loop gain is least at tt on the
+extraction and at ss_cold on the schematic.
 
 The same rows at four crossings beyond the corners (slow and cold at high supply, fast and hot
 at low supply, and passives against transistors both ways) are in doc/crossings.rst, made by
-`make crossings`. Every row with a bench is met there.
+`make crossings`. Every row is met there, and the run ends in SIGNOFF PASS. The least signed
+common-mode loop gain at 10 Hz there is +39.2, at ss_cold_high with the sensor at 0.50 V.
 
 The noise figure is from `.noise` with the ADC switch held closed; ngspice has no periodic noise
 analysis, so the noise of the clocked circuit is an estimate from it.
@@ -208,13 +247,14 @@ signoff/sahla.toml`, with the extracted core on the transistor side.
 
 | figure, at gain 8 unless stated | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| bandwidth, transistors / model | 986.7 / 986.9 kHz | 883.5 / 883.1 kHz | 1062.6 / 1064.5 kHz |
-| input-referred noise, transistors / model | 12.22 / 12.23 uV | 12.07 / 12.08 uV | 12.77 / 12.77 uV |
-| phase margin at gain 2, transistors / model | 72.5 / 72.2 | 76.4 / 76.3 | 68.9 / 68.8 |
-| OTA open-loop HD3, transistors / model | -64.16 / -64.16 dB | -61.54 / -61.53 dB | -64.88 / -64.88 dB |
-| dynamic range on the model | 69.3 dB | 69.4 dB | 69.0 dB |
+| bandwidth, transistors / model | 1047.3 / 1047.1 kHz | 935.4 / 935.1 kHz | 1135.0 / 1137.0 kHz |
+| input-referred noise, transistors / model | 12.08 / 12.09 uV | 11.88 / 11.90 uV | 12.62 / 12.62 uV |
+| phase margin at gain 2, transistors / model | 69.2 / 69.0 | 73.5 / 73.3 | 65.6 / 65.4 |
+| OTA open-loop HD3, transistors / model | -63.77 / -63.76 dB | -61.19 / -61.18 dB | -64.50 / -64.50 dB |
+| dynamic range on the model | 69.4 dB | 69.5 dB | 69.1 dB |
 
-The gain-8 THD at 20 kHz and 0.8 Vpp reads -86.9 dB on the model at tt, as on the transistors.
+The gain-8 THD at 20 kHz and 0.8 Vpp reads -86.9 dB on the model at tt (model_sweeps in the last
+`make datasheet`), against -87.1 dB on the transistors (row thd).
 `make model-sweeps` runs THD against output amplitude (0.1 to 1.0 Vpp), frequency (1 to 100
 kHz) and gain on the model at tt into build/model/thd_sweep.csv, which takes about 16 minutes
 and is outside CI. The datasheet plots it.
@@ -222,16 +262,30 @@ and is outside CI. The datasheet plots it.
 ## Layout
 
 sahla_core is drawn by a short Magic Tcl script (layout/sahla_core.tcl) that places the kit's
-devices and wires them by hand. The OTA pair (left) and the error pair (right) are each two rows
-of two-finger units in common centroid (ABBAABBA over BAABBAAB) with a dummy finger at both ends
-of every row, inside substrate rings on vss. Above them the four mirror devices sit in wells of
-their own, M3 M7 M8 M4 from left to right, point-symmetric about the cell centre, each ringed by
-its n-tap and ended by poly dummies. The wells of M3, M7 and M4 are strapped to nw and that of
-M8 to its own drain. The cell is 56.2 x 25.0 um.
+devices and wires them by hand. The cell is a column, 37.89 x 46.98 um. The OTA pair sits at the
+bottom and the error pair at the top, each two rows of two-finger units in common centroid
+(ABBAABBA over BAABBAAB) with a dummy finger at both ends of every row, inside substrate rings on
+vss. The mirror sits between them, ringed by a p-tap: each of M3, M4, M7 (the diode) and M8 (the
+dummy diode) is two units of five 5.5/0.7 um fingers, every unit in an n-well of its own with its
+n-tap and a poly dummy at each end, in two rows (M7 M4 M3 M8 over M8 M3 M4 M7). The diode node
+nd is one drawn net: the error pair's drains, the diode's drains and the six wells of M3, M4 and
+M7. The wells of M8 are on M8's drain. stage1p and stage1n run as mirror images in metal4 with a
+vss line between them.
+
+`make centroids` extracts the built GDS with Magic and prints the centroid of each matched
+device from its fingers' positions (layout/centroids.py):
+
+| group | devices | fingers each | centroid (um) |
+|---|---|---|---|
+| OTA pair | M1, M2 | 16 | (0, 0) |
+| error pair | M5, M6 | 16 | (0, 32.8) |
+| mirror | M3, M4, M7, M8 | 10 | (0, 17.4) |
 
 ![sahla_core layout](doc/sahla_core_layout.png)
 
-The picture is made by `make layout-plot` (layout/plot.py, with KLayout's Python module).
+The picture is made by `make layout-plot` (layout/plot.py, with KLayout's Python module) from
+the GDS and Magic's extraction: every layer from the n-well to metal4, contacts and vias, poly
+drawn hollow, the device names, a scale bar and a legend.
 
 ## Planted faults
 
@@ -239,10 +293,10 @@ Each is a patch applied to a copy of the project by signoff, and each must fail 
 
 | fault | slip | configuration | caught by |
 |---|---|---|---|
-| wells_to_vdd | the mirror wells tied to vdd instead of the diode node | sahla.toml | output_cm: 525 to 649 mV off |
+| wells_to_vdd | the mirror wells tied to vdd instead of the diode node, in the schematic and in the drawing | sahla.toml | output_cm: 525 to 649 mV off |
 | clamp_open | the start-up clamp's gates left on vss | sahla.toml | startup: 40 us at ss_cold |
-| dummy_well_on_nw | the dummy diode's well drawn with the strap of the other mirror wells | sahla_core.toml | lvs |
-| miller_cap_quarter | the Miller capacitors drawn at the sense capacitors' 22 x 22 um, a quarter of their value | sahla.toml | model_phase_margin: 39.4 degrees at ff_hot |
+| dummy_well_on_nw | the dummy diode's wells drawn on the well line of the other mirror wells | sahla_core.toml | lvs: the dummy's wells and drain join nd |
+| miller_cap_quarter | the Miller capacitors drawn at the sense capacitors' 22 x 22 um, a quarter of their value | sahla.toml | model_phase_margin: 37.0 degrees at ff_hot |
 | pulse_filter_dropped | the gain pin's third synchroniser stage taken without the agreement of the second | sahla.toml | logic_bench: 20375 failures |
 
 ## Use
@@ -251,6 +305,7 @@ Each is a patch applied to a copy of the project by signoff, and each must fail 
 make               # netlists, the logic's lint and benches, the d_cosim build, the drawn core and the model
 make layout        # the drawn sahla_core into build/layout/sahla_core.gds (Magic)
 make layout-plot   # doc/sahla_core_layout.png from that GDS (KLayout)
+make centroids     # the centroids of the matched devices, from Magic's extraction of that GDS
 make logic         # lint of sahla_gainctl (Verilator, Yosys) and its Icarus benches
 make cosim         # the logic compiled for ngspice's d_cosim
 make model         # the Verilog-A model compiled by OpenVAF into build/model
