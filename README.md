@@ -317,7 +317,7 @@ make model-sweeps  # THD against amplitude, frequency and gain on the model at t
 make datasheet     # the datasheet's table and curves from sign-off runs (outside CI)
 ```
 
-`make check` is what `.ci/run` calls; a whole run takes about 4 minutes on 8 cores. The project
+`make check` is what `.ci/run` calls; a whole run takes about 3 minutes on 8 cores. The project
 needs these tools, which are not installed by the project:
 
 | tool | use |
