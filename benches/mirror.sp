@@ -2,8 +2,9 @@ current ratio of the bulk-driven mirror in sahla_core
 xdut vdd 0 common common stage1p stage1n common common vbg tail etail nd sahla_core
 
 * error pair turned off, its design current drawn from the diode node instead
+.param idiode=10u
 vetail etail 0 {vdd}
-idiode nd 0 10u
+idiode nd 0 {idiode}
 
 * supply, inputs and tails
 vdd vdd 0 {vdd}
@@ -29,7 +30,7 @@ tran 0.1u 40u
 meas tran loadp avg i(vloadp) from=30u to=40u
 meas tran loadn avg i(vloadn) from=30u to=40u
 meas tran pair avg i(vtail) from=30u to=40u
-let mirror_ratio = (loadp + loadn + pair)/(2*10u)
+let mirror_ratio = (loadp + loadn + pair)/(2*@idiode[dc])
 echo "mirror_ratio = $&mirror_ratio"
 .endc
 .end
