@@ -74,7 +74,8 @@ Switch driver skew
 
 The complement inverter of sahla_switch, sized at tt alone, left 26 ps between the true and
 complement edges at ss_cold. Sized at 0.52/1.55 um it balanced the three corners within 15 ps,
-until the wider tap switches raised the skew to 22 ps. At 0.54/1.6 um it is 15.3 ps at most.
+until the wider tap switches raised the skew to 22 ps. At 0.54/1.6 um it is 15.3 ps at most
+(design runs of sahla_switch with both strings and the wire as load, not kept).
 
 Common-mode step overshoot
 --------------------------
@@ -254,7 +255,8 @@ against 1.017 to 1.018 for the trimmed first drawing (row mirror_ratio, ``signof
 signoff/sahla_core.toml``).
 
 ``make centroids`` extracts the built GDS with Magic and prints each matched device's centroid,
-the mean of its fingers' positions (layout/centroids.py); the origin is the cell's:
+the width-weighted mean of its fingers' positions (layout/centroids.py); the origin is the
+cell's:
 
 =============  ===========  =======  ======  ======
 group          device       fingers  x (um)  y (um)
@@ -388,3 +390,6 @@ with hand analysis.
   (benches/model/ota_tran.sp) stalled the same way in the crossings run, on the model of the
   second fitting round at ff_hot_low (still running after 120 s, against 1.6 s with 1 uF), and
   has 1 uF too.
+- crossings/table.py joined every value of a corner into its cell, which suits the two ends of a
+  3 sigma row but wrote all 20 samples of psrr_mismatch into one cell. A row over every sample
+  now gives its least and greatest.

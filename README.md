@@ -183,7 +183,8 @@ vector from the simulated netlist, so it reads the extracted fingers as they com
 and Magic, an LVS match, 421.0 fF of extracted wiring, an area of 1780.1 um², and the
 bulk-driven mirror's current ratio at 70 C (row mirror_ratio, 0.95 to 1.05): 1.029 at tt, 1.028
 at ss_cold and 1.029 at ff_hot on the extraction. The diode and the loads are equal units with no
-trim, and the loads' larger source-to-drain voltage gives them 2.9 % more current.
+trim, so the ratio carries the effect of the loads' larger source-to-drain voltage (design
+review, case 6).
 
 The rows that moved with the extraction are below, at their worst corner, against a run of the
 same configuration with sahla_core simulated from its schematic, which has no wire loads
