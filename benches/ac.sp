@@ -1,11 +1,11 @@
-closed-loop gain at 1 kHz and gain-8 bandwidth
+closed-loop gain at 1 kHz at each gain, and the gain-8 and gain-4 bandwidths
 .include $ROOT/spice/sahla_amp.spice
 .include $ROOT/spice/sahla.spice
 .include $ROOT/benches/adc_load.spice
 
-.param gain8=1
+.param gain=8
 
-xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel8 sahla
+xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel4 sel8 sahla
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -23,9 +23,11 @@ rsensorp sourcep vinp 500
 rsensorn sourcen vinn 500
 
 * tap selects
-vsel2 select2 0 {vdig*(1-gain8)}
-vsel8 select8 0 {vdig*gain8}
+vsel2 select2 0 {vdig*(gain == 2)}
+vsel4 select4 0 {vdig*(gain == 4)}
+vsel8 select8 0 {vdig*(gain == 8)}
 rsel2 select2 sel2 1k
+rsel4 select4 sel4 1k
 rsel8 select8 sel8 1k
 
 * adc inputs, track switch held closed
@@ -50,7 +52,21 @@ echo "bw_g8_khz = $&bw_g8_khz"
 let phase8 = 180/pi*cph(v(voutp)-v(voutn))
 wrdata ac_g8.txt response8 phase8
 
-alterparam gain8=0
+alterparam gain=4
+reset
+ac dec 20 1k 10meg
+let response4 = mag(v(voutp)-v(voutn))
+meas ac gain4_1k find response4 at=1k
+let droop4 = db(response4/gain4_1k)
+meas ac bw4 when droop4=-3 fall=1
+let bw_g4_khz = bw4/1k
+let gain_error_g4_pct = 100*(gain4_1k/4-1)
+echo "gain_error_g4_pct = $&gain_error_g4_pct"
+echo "bw_g4_khz = $&bw_g4_khz"
+let phase4 = 180/pi*cph(v(voutp)-v(voutn))
+wrdata ac_g4.txt response4 phase4
+
+alterparam gain=2
 reset
 ac dec 20 1k 10meg
 let response2 = mag(v(voutp)-v(voutn))

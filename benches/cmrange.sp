@@ -5,7 +5,7 @@ gain and output common mode at both ends of the sensor common-mode range
 
 .param gain8=1 sensorcm=0.50
 
-xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel8 sahla
+xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel4 sel8 sahla
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -27,6 +27,7 @@ vsel2 select2 0 {vdig*(1-gain8)}
 vsel8 select8 0 {vdig*gain8}
 rsel2 select2 sel2 1k
 rsel8 select8 sel8 1k
+rsel4 sel4 0 1k
 
 * adc inputs, track switch held closed
 xadcp voutp samplep vref vdig 0 0 vdig vdig 0 adc_side

@@ -3,7 +3,7 @@ forward well current of the bulk-driven mirror
 .include $ROOT/spice/sahla.spice
 .include $ROOT/benches/adc_load.spice
 
-xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel8
+xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel4 sel8
 + inp inn inp inn cms cms sahla_amp
 
 * supplies and references
@@ -26,6 +26,7 @@ vsel2 select2 0 0
 vsel8 select8 0 {vdig}
 rsel2 select2 sel2 1k
 rsel8 select8 sel8 1k
+rsel4 sel4 0 1k
 
 * adc inputs, track switch held closed
 xadcp voutp samplep vref vdig 0 0 vdig vdig 0 adc_side

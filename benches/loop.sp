@@ -3,7 +3,7 @@ differential and common-mode loop gains by Tian's method
 .include $ROOT/spice/sahla.spice
 .include $ROOT/benches/adc_load.spice
 
-xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel8
+xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel4 sel8
 + tapp tapn inp inn cmsense cms sahla_amp
 
 * loop breaks, each a series voltage probe and a shunt current probe
@@ -39,6 +39,7 @@ vsel2 select2 0 {vdig}
 vsel8 select8 0 0
 rsel2 select2 sel2 1k
 rsel8 select8 sel8 1k
+rsel4 sel4 0 1k
 
 * adc inputs, track switch held closed
 xadcp voutp samplep vref vdig 0 0 vdig vdig 0 adc_side

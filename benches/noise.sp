@@ -1,9 +1,9 @@
-input-referred noise at gain 8
+input-referred noise at gain 8, in the specification's band and over the whole band that the ADC samples
 .include $ROOT/spice/sahla_amp.spice
 .include $ROOT/spice/sahla.spice
 .include $ROOT/benches/adc_load.spice
 
-xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel8 sahla
+xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel4 sel8 sahla
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -25,6 +25,7 @@ vsel2 select2 0 0
 vsel8 select8 0 {vdig}
 rsel2 select2 sel2 1k
 rsel8 select8 sel8 1k
+rsel4 sel4 0 1k
 
 * adc inputs, track switch held closed
 xadcp voutp samplep vref vdig 0 0 vdig vdig 0 adc_side
@@ -36,7 +37,7 @@ set wr_singlescale
 set wr_vecnames
 
 * the sensor's 500 Ohm legs stay noisy, so the figure includes the source
-noise v(voutp,voutn) vsensor dec 20 50 200k
+noise v(voutp,voutn) vsensor dec 20 50 200meg
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc

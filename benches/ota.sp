@@ -5,12 +5,13 @@ xcore vdd vss inp inn stage1p stage1n cms reference vbg tail etail nd sahla_core
 xstage2 vdd vss stage1p stage1n voutp voutn nbias cms vbg sahla_stage2
 xsense voutp voutn cms vcm reference vss sahla_cmsense
 
-* next stage: feedback strings at gain 8 to the resting sensor, and the held ADC capacitors
-xfeedbackp sensorp voutn tapp g2 g2b g8 g8b vdd vss sahla_feedback
-xfeedbackn sensorn voutp tapn g2 g2b g8 g8b vdd vss sahla_feedback
-xswitch vdig vss sel2 sel8 g2 g2b g8 g8b sahla_switch
-xadcp voutp samplep vcm vdig vss vss vdig vdig vss adc_side
-xadcn voutn samplen vcm vdig vss vss vdig vdig vss adc_side
+* next stage: feedback strings at gain 8 to the resting sensor, the reservoir and the held ADC capacitors
+xfeedbackp sensorp voutn tapp g2 g2b g4 g4b g8 g8b vdd vss sahla_feedback
+xfeedbackn sensorn voutp tapn g2 g2b g4 g4b g8 g8b vdd vss sahla_feedback
+xswitch vdig vss sel2 sel4 sel8 g2 g2b g4 g4b g8 g8b sahla_switch
+xreservoir voutp voutn loadp loadn vss sahla_reservoir
+xadcp loadp samplep vcm vdig vss vss vdig vdig vss adc_side
+xadcn loadn samplen vcm vdig vss vss vdig vdig vss adc_side
 rsensorp sensorp sensor 500
 rsensorn sensorn sensor 500
 vsensor sensor vss 0.6
@@ -30,6 +31,7 @@ iref vdd ibias 5u
 vcm vcm vss 0.6
 rsel2 sel2 vss 1k
 rsel8 sel8 vdig 1k
+rsel4 sel4 vss 1k
 
 .include $ROOT/benches/adc_load.spice
 

@@ -3,7 +3,7 @@ recovery from an input at twice full scale, gain 8
 .include $ROOT/spice/sahla.spice
 .include $ROOT/benches/adc_load.spice
 
-xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel8 sahla
+xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel4 sel8 sahla
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -25,6 +25,7 @@ vsel2 select2 0 0
 vsel8 select8 0 {vdig}
 rsel2 select2 sel2 1k
 rsel8 select8 sel8 1k
+rsel4 sel4 0 1k
 
 * adc inputs, track switch held closed
 xadcp voutp samplep vref vdig 0 0 vdig vdig 0 adc_side

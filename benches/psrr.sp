@@ -5,7 +5,7 @@ rejection of supply ripple at 10 kHz, gain 8
 
 .param ripple=1 signal=0
 
-xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel8 sahla
+xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel4 sel8 sahla
 
 * supplies and references, ripple on vdd
 vdd vdd 0 dc {vdd} ac {ripple}
@@ -27,6 +27,7 @@ vsel2 select2 0 0
 vsel8 select8 0 {vdig}
 rsel2 select2 sel2 1k
 rsel8 select8 sel8 1k
+rsel4 sel4 0 1k
 
 * adc inputs, track switch held closed
 xadcp voutp samplep vref vdig 0 0 vdig vdig 0 adc_side

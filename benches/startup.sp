@@ -5,7 +5,7 @@ start-up after a supply and reference ramp
 
 .param gain8=0 held=0
 
-xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel8 sahla
+xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel4 sel8 sahla
 
 * supplies and references, all ramped together
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -27,6 +27,7 @@ vsel2 select2 0 pwl(0 0 10u {vdig*(1-gain8)})
 vsel8 select8 0 pwl(0 0 10u {vdig*gain8})
 rsel2 select2 sel2 1k
 rsel8 select8 sel8 1k
+rsel4 sel4 0 1k
 
 * adc inputs, track switch held closed
 xadcp voutp samplep vref vdig 0 0 vdig vdig 0 adc_side

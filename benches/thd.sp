@@ -5,7 +5,7 @@ distortion of the ADC samples at gain 8, 20 kHz, 0.8 Vpp differential
 
 .param period=3.90625u clock=0.9375u
 
-xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel8 sahla
+xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel4 sel8 sahla
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -27,6 +27,7 @@ vsel2 select2 0 0
 vsel8 select8 0 {vdig}
 rsel2 select2 sel2 1k
 rsel8 select8 sel8 1k
+rsel4 sel4 0 1k
 
 * adc inputs at 256 kS/s, reset to vcm while holding
 xadcp voutp samplep vref track trackb reset resetb vdig 0 adc_side

@@ -38,10 +38,14 @@ def main(argv):
     parser.add_argument("--low", type=float, required=True)
     parser.add_argument("--high", type=float, required=True)
     parser.add_argument("--name", required=True)
+    parser.add_argument("--gain", type=float, default=1.0,
+                        help="divide by this gain, to refer an output density to the input")
     args = parser.parse_args(argv)
+    if not args.gain > 0:
+        raise MeasureError(f"gain {args.gain:g} must be positive")
 
     frequency, density = read(args.file, ["frequency", args.column])
-    return [(args.name, integrated_rms(frequency, density, args.low, args.high) * 1e6)]
+    return [(args.name, integrated_rms(frequency, density, args.low, args.high) / args.gain * 1e6)]
 
 
 if __name__ == "__main__":

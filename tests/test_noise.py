@@ -41,6 +41,25 @@ def test_white_and_flicker(tmp_path):
     assert result[0][1] == pytest.approx(expected, rel=1e-4)
 
 
+def test_output_referred_to_input(tmp_path):
+    # a white output density over two decades and a half, divided by a gain of 8
+    frequency = np.logspace(2, 8, 121)
+    path = write_wrdata(tmp_path / "noise.txt", {"frequency": frequency,
+                                                 "onoise_spectrum": np.full_like(frequency, 8 * WHITE)})
+    result = main([str(path), "--column", "onoise_spectrum", "--low", "100", "--high", "100e6",
+                   "--name", "sampled_uvrms", "--gain", "8"])
+    assert result == [("sampled_uvrms", pytest.approx(WHITE * math.sqrt(100e6 - 100) * 1e6, rel=1e-9))]
+
+
+@pytest.mark.parametrize("gain", ["0", "-8", "nan"])
+def test_gain_not_positive(tmp_path, gain):
+    path = write_wrdata(tmp_path / "noise.txt", {"frequency": FREQUENCY,
+                                                 "onoise_spectrum": np.full_like(FREQUENCY, WHITE)})
+    with pytest.raises(MeasureError, match="positive"):
+        main([str(path), "--column", "onoise_spectrum", "--low", "100", "--high", "100e3",
+              "--name", "sampled_uvrms", "--gain", gain])
+
+
 def test_ngspice_divider():
     # two 10k resistors at 27 C, referred through the divider's gain of 0.5
     expected = math.sqrt(4 * 1.380649e-23 * 300.15 * 5e3) / 0.5 * math.sqrt(99900) * 1e6

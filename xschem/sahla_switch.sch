@@ -11,9 +11,12 @@ T {estimated wire loads, 40 fF for each gate line run to both feedback strings} 
 C {iopin.sym} 0 -60 0 0 {name=p1 lab=vdig}
 C {iopin.sym} 0 -40 0 0 {name=p2 lab=vss}
 C {ipin.sym} 0 -20 0 0 {name=p3 lab=sel2}
-C {ipin.sym} 0 0 0 0 {name=p4 lab=sel8}
+C {ipin.sym} 0 0 0 0 {name=p4 lab=sel4}
+C {ipin.sym} 0 10 0 0 {name=p4a lab=sel8}
 C {opin.sym} 0 20 0 0 {name=p5 lab=g2}
 C {opin.sym} 0 40 0 0 {name=p6 lab=g2b}
+C {opin.sym} 0 50 0 0 {name=p7a lab=g4}
+C {opin.sym} 0 55 0 0 {name=p7b lab=g4b}
 C {opin.sym} 0 60 0 0 {name=p7 lab=g8}
 C {opin.sym} 0 80 0 0 {name=p8 lab=g8b}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M2IP L=0.15 W=0.84 nf=1 mult=1
@@ -124,3 +127,59 @@ C {lab_pin.sym} 800 730 0 1 {name=l62 lab=vss}
 C {capa.sym} 900 700 0 0 {name=C8 m=1 value=40f}
 C {lab_pin.sym} 900 670 0 1 {name=l63 lab=g8b}
 C {lab_pin.sym} 900 730 0 1 {name=l64 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=M4IP L=0.15 W=0.84 nf=1 mult=1
+ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M4IN L=0.15 W=0.42 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=M4TP L=0.15 W=2.0 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=M4TN L=0.15 W=1.0 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=M4CP L=0.15 W=1.6 nf=1 mult=1
+ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.181 nrs=0.181 sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=M4CN L=0.15 W=0.54 nf=1 mult=1
+ad=0.1566 as=0.1566 pd=1.66 ps=1.66 nrd=0.537 nrs=0.537 sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 600 0 0 {name=l100 lab=sel2b}
+C {lab_pin.sym} 420 600 0 1 {name=l101 lab=vdig}
+C {lab_pin.sym} 220 870 0 1 {name=l102 lab=vdig}
+C {lab_pin.sym} 180 900 0 0 {name=l103 lab=sel4}
+C {lab_pin.sym} 220 930 0 1 {name=l104 lab=sel4b}
+C {lab_pin.sym} 220 900 0 1 {name=l105 lab=vdig}
+C {lab_pin.sym} 220 970 0 1 {name=l106 lab=sel4b}
+C {lab_pin.sym} 180 1000 0 0 {name=l107 lab=sel4}
+C {lab_pin.sym} 220 1030 0 1 {name=l108 lab=vss}
+C {lab_pin.sym} 220 1000 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 420 870 0 1 {name=l110 lab=vdig}
+C {lab_pin.sym} 380 900 0 0 {name=l111 lab=sel4b}
+C {lab_pin.sym} 420 930 0 1 {name=l112 lab=g4}
+C {lab_pin.sym} 420 900 0 1 {name=l113 lab=vdig}
+C {lab_pin.sym} 420 970 0 1 {name=l114 lab=g4}
+C {lab_pin.sym} 380 1000 0 0 {name=l115 lab=sel4b}
+C {lab_pin.sym} 420 1030 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 420 1000 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 620 870 0 1 {name=l118 lab=vdig}
+C {lab_pin.sym} 580 900 0 0 {name=l119 lab=sel4}
+C {lab_pin.sym} 620 930 0 1 {name=l120 lab=g4b}
+C {lab_pin.sym} 620 900 0 1 {name=l121 lab=vdig}
+C {lab_pin.sym} 620 970 0 1 {name=l122 lab=g4b}
+C {lab_pin.sym} 580 1000 0 0 {name=l123 lab=sel4}
+C {lab_pin.sym} 620 1030 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 620 1000 0 1 {name=l125 lab=vss}
+C {capa.sym} 1000 700 0 0 {name=C9 m=1 value=2f}
+C {lab_pin.sym} 1000 670 0 1 {name=l200 lab=sel4}
+C {lab_pin.sym} 1000 730 0 1 {name=l201 lab=vss}
+C {capa.sym} 1100 700 0 0 {name=C10 m=1 value=1f}
+C {lab_pin.sym} 1100 670 0 1 {name=l202 lab=sel4b}
+C {lab_pin.sym} 1100 730 0 1 {name=l203 lab=vss}
+C {capa.sym} 1200 700 0 0 {name=C11 m=1 value=40f}
+C {lab_pin.sym} 1200 670 0 1 {name=l204 lab=g4}
+C {lab_pin.sym} 1200 730 0 1 {name=l205 lab=vss}
+C {capa.sym} 1300 700 0 0 {name=C12 m=1 value=40f}
+C {lab_pin.sym} 1300 670 0 1 {name=l206 lab=g4b}
+C {lab_pin.sym} 1300 730 0 1 {name=l207 lab=vss}

@@ -5,9 +5,9 @@ differential loop gain of the OTA at gain 2 by Tian's method
 xota vdd 0 ibias vcm inp inn voutp voutn sahla_ota
 
 * each string runs to the opposite output
-xfeedbackp vinp voutn tapp g2 g2b g8 g8b vdd 0 sahla_feedback
-xfeedbackn vinn voutp tapn g2 g2b g8 g8b vdd 0 sahla_feedback
-xswitch vdig 0 sel2 sel8 g2 g2b g8 g8b sahla_switch
+xfeedbackp vinp voutn tapp g2 g2b g4 g4b g8 g8b vdd 0 sahla_feedback
+xfeedbackn vinn voutp tapn g2 g2b g4 g4b g8 g8b vdd 0 sahla_feedback
+xswitch vdig 0 sel2 sel4 sel8 g2 g2b g4 g4b g8 g8b sahla_switch
 
 * loop breaks, each a series voltage probe and a shunt current probe
 vdmp inp tapp dc 0 ac 0
@@ -35,10 +35,12 @@ vsel2 select2 0 {vdig}
 vsel8 select8 0 0
 rsel2 select2 sel2 1k
 rsel8 select8 sel8 1k
+rsel4 sel4 0 1k
 
 * adc inputs, track switch held closed
-xadcp voutp samplep vref vdig 0 0 vdig vdig 0 adc_side
-xadcn voutn samplen vref vdig 0 0 vdig vdig 0 adc_side
+xreservoir voutp voutn loadp loadn 0 sahla_reservoir
+xadcp loadp samplep vref vdig 0 0 vdig vdig 0 adc_side
+xadcn loadn samplen vref vdig 0 0 vdig vdig 0 adc_side
 
 .control
 set num_threads=1

@@ -9,11 +9,12 @@ open-loop response, input admittance, common-mode response and noise of the OTA
 xota vdd vss ibias vcm inp inn voutp voutn sahla_ota
 
 * next stage: feedback strings at gain 8 to the resting sensor, and the held ADC capacitors
-xfeedbackp sensorp voutn tapp g2 g2b g8 g8b vdd vss sahla_feedback
-xfeedbackn sensorn voutp tapn g2 g2b g8 g8b vdd vss sahla_feedback
-xswitch vdig vss sel2 sel8 g2 g2b g8 g8b sahla_switch
-xadcp voutp samplep vcm vdig vss vss vdig vdig vss adc_side
-xadcn voutn samplen vcm vdig vss vss vdig vdig vss adc_side
+xfeedbackp sensorp voutn tapp g2 g2b g4 g4b g8 g8b vdd vss sahla_feedback
+xfeedbackn sensorn voutp tapn g2 g2b g4 g4b g8 g8b vdd vss sahla_feedback
+xswitch vdig vss sel2 sel4 sel8 g2 g2b g4 g4b g8 g8b sahla_switch
+xreservoir voutp voutn loadp loadn vss sahla_reservoir
+xadcp loadp samplep vcm vdig vss vss vdig vdig vss adc_side
+xadcn loadn samplen vcm vdig vss vss vdig vdig vss adc_side
 rsensorp sensorp sensor 500
 rsensorn sensorn sensor 500
 vsensor sensor vss 0.6
@@ -34,6 +35,7 @@ iplus vss voutp dc 0 ac 0
 iminus vss voutn dc 0 ac 0
 rsel2 sel2 vss 1k
 rsel8 sel8 vdig 1k
+rsel4 sel4 vss 1k
 
 .control
 set num_threads=1

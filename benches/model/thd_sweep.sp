@@ -9,7 +9,7 @@ distortion of the ADC samples against output amplitude, frequency and gain
 * 64 samples over 5 periods of the tone, from 40 us
 .tran 10n 288.5u 39u 10n
 
-xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel8 sahla
+xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel4 sel8 sahla
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -31,6 +31,7 @@ vsel2 select2 0 {vdig*(1-gain8)}
 vsel8 select8 0 {vdig*gain8}
 rsel2 select2 sel2 1k
 rsel8 select8 sel8 1k
+rsel4 sel4 0 1k
 
 * adc inputs at 256 kS/s, reset to vcm while holding
 xadcp voutp samplep vref track trackb reset resetb vdig 0 adc_side
