@@ -12,8 +12,8 @@ module gainctl_reset;
 
     logic clock = 1'b0;
     logic reset_n = 1'b1;
-    logic gain = 1'bx;
-    logic sel2, sel8, ready;
+    logic [1:0] gain = 2'bxx;
+    logic sel2, sel4, sel8, ready;
 
     int unknowns = 0;
     int samples = 0;
@@ -26,6 +26,7 @@ module gainctl_reset;
         .reset_n(reset_n),
         .gain(gain),
         .sel2(sel2),
+        .sel4(sel4),
         .sel8(sel8),
         .ready(ready)
     );
@@ -47,6 +48,7 @@ module gainctl_reset;
         if (counting) begin
             samples++;
             check("sel2", sel2);
+            check("sel4", sel4);
             check("sel8", sel8);
             check("ready", ready);
         end
@@ -79,18 +81,28 @@ module gainctl_reset;
         endcase
     endfunction
 
+    function automatic logic [1:0] random_code();
+        logic [1:0] code;
+        code[0] = random_level();
+        code[1] = random_level();
+        return code;
+    endfunction
+
     initial begin
         int r, v, k;
         static real asserts [0:5] = '{0.1, 0.6, 0.0, 0.35, 0.9, 0.5};
         static real releases [0:5] = '{0.01, 0.25, 0.5, 0.75, 0.99, 0.0};
-        static logic levels [0:1] = '{1'bx, 1'bz};
+        // both bits unknown, or one of them
+        static logic [1:0] levels [0:3] = '{2'bxx, 2'bzz, 2'b1x, 2'bz0};
+        logic [1:0] code;
 
         $timeformat(-9, 3, " ns", 14);
         after_edges(3, 0.5);
 
         // reset asserted and released at several instants with the pin unknown
         for (r = 0; r < 6; r++) begin
-            for (v = 0; v < 2; v++) begin
+            for (v = 0; v < 4; v++) begin
+                code = 2'(1 + (r + v) % 2);
                 after_edges(2, asserts[r]);
                 reset_n = 1'b0;
                 gain = levels[v];
@@ -99,24 +111,24 @@ module gainctl_reset;
                 after_edges(30, 0.5);
 
                 // a change, with the pin unknown during its overlap and its settle count
-                gain = 1'b1;
+                gain = code;
                 after_edges(5, 0.3);
                 gain = levels[v];
                 after_edges(8, 0.7);
-                gain = levels[1 - v];
+                gain = levels[3 - v];
                 after_edges(30, 0.4);
-                gain = 1'b0;
+                gain = 2'd0;
                 after_edges(30, 0.4);
 
                 // reset during a change, released with the pin unknown
-                gain = 1'b1;
+                gain = code;
                 after_edges(4 + r, releases[5 - r]);
                 reset_n = 1'b0;
                 gain = levels[v];
                 after_edges(2, releases[r]);
                 reset_n = 1'b1;
                 after_edges(30, 0.5);
-                gain = 1'b0;
+                gain = 2'd0;
                 after_edges(30, 0.5);
             end
         end
@@ -125,17 +137,17 @@ module gainctl_reset;
         for (k = 0; k < RANDOM_EVENTS; k++) begin
             after_edges(random_int(1, 24), random_int(0, 999) / 1000.0);
             if (random_int(0, 9) < 8) begin
-                gain = random_level();
+                gain = random_code();
             end else begin
                 reset_n = 1'b0;
-                gain = random_level();
+                gain = random_code();
                 after_edges(random_int(1, 4), random_int(0, 999) / 1000.0);
                 reset_n = 1'b1;
             end
         end
         after_edges(30, 0.5);
 
-        $display("%0d output bits sampled over %0d cycles", 3 * samples, cycles);
+        $display("%0d output bits sampled over %0d cycles", 4 * samples, cycles);
         $display("reset_unknowns = %0d", unknowns);
         $finish;
     end
