@@ -1,7 +1,9 @@
-differential and common-mode loop gains by Tian's method
+differential and common-mode loop gains by Tian's method, the differential loop at gains 2 and 4
 .include $ROOT/spice/sahla_amp.spice
 .include $ROOT/spice/sahla.spice
 .include $ROOT/benches/adc_load.spice
+
+.param gain4=0
 
 xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel4 sel8
 + tapp tapn inp inn cmsense cms sahla_amp
@@ -35,11 +37,12 @@ rsensorp sourcep vinp 500
 rsensorn sourcen vinn 500
 
 * tap selects
-vsel2 select2 0 {vdig}
+vsel2 select2 0 {vdig*(1-gain4)}
+vsel4 select4 0 {vdig*gain4}
 vsel8 select8 0 0
 rsel2 select2 sel2 1k
+rsel4 select4 sel4 1k
 rsel8 select8 sel8 1k
-rsel4 sel4 0 1k
 
 * adc inputs, track switch held closed
 xadcp voutp samplep vref vdig 0 0 vdig vdig 0 adc_side
@@ -161,5 +164,30 @@ meas ac diode_pole_hz find pole at=30e6
 let admittance = 1/ac12.v(xdut.nd)
 let pole = frequency*real(admittance)/imag(admittance)
 meas ac diode_pole_well_hz find pole at=30e6
+
+* differential loop at gain 4, the well junction left out again
+alterparam gain4=1
+reset
+alter @d.xwell.dsky130_fd_pr__model__parasitic__diode_pd2nw[area] = 1e-9
+alter @d.xwell.dsky130_fd_pr__model__parasitic__diode_pd2nw[pj] = 1e-9
+alter @vdmp[acmag] = 0.5
+alter @vdmn[acmag] = -0.5
+ac dec 20 10 1g
+alter @vdmp[acmag] = 0
+alter @vdmn[acmag] = 0
+alter @idmp[acmag] = 0.5
+alter @idmn[acmag] = -0.5
+ac dec 20 10 1g
+let v1 = ac13.v(tapp)-ac13.v(tapn)
+let i1 = ac13.vdmp#branch-ac13.vdmn#branch
+let v2 = ac14.v(tapp)-ac14.v(tapn)
+let i2 = ac14.vdmp#branch-ac14.vdmn#branch
+let m = 2*(i1*v2-v1*i2)-v1-i2
+let dmloop4 = m/(1-m)
+let dmmag4 = mag(dmloop4)
+let dmmargin4 = 180+180/pi*ph(dmloop4)
+let dmmargin4 = dmmargin4-360*(dmmargin4 gt 180)
+meas ac dm_crossover_g4_hz when dmmag4=1 fall=1
+meas ac dm_phase_margin_g4_deg find dmmargin4 when dmmag4=1 fall=1
 .endc
 .end

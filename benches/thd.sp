@@ -1,9 +1,9 @@
-distortion of the ADC samples at gain 8, 20 kHz, 0.8 Vpp differential
+distortion of the ADC samples at gains 8 and 4, 20 kHz, 0.8 Vpp differential
 .include $ROOT/spice/sahla_amp.spice
 .include $ROOT/spice/sahla.spice
 .include $ROOT/benches/adc_load.spice
 
-.param period=3.90625u clock=0.9375u
+.param period=3.90625u clock=0.9375u gain=8
 
 xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel4 sel8 sahla
 
@@ -15,7 +15,7 @@ vref vref 0 0.6
 rvcm vref vcm 1k
 
 * sensor, 500 Ohm a leg around its open-circuit voltage
-vsensor sensor 0 sin(0 50m 20k)
+vsensor sensor 0 sin(0 {0.4/gain} 20k)
 esensorp sourcep common sensor 0 0.5
 esensorn sourcen common sensor 0 -0.5
 vcommon common 0 0.6
@@ -24,10 +24,11 @@ rsensorn sourcen vinn 500
 
 * tap selects
 vsel2 select2 0 0
-vsel8 select8 0 {vdig}
+vsel4 select4 0 {vdig*(gain == 4)}
+vsel8 select8 0 {vdig*(gain == 8)}
 rsel2 select2 sel2 1k
+rsel4 select4 sel4 1k
 rsel8 select8 sel8 1k
-rsel4 sel4 0 1k
 
 * adc inputs at 256 kS/s, reset to vcm while holding
 xadcp voutp samplep vref track trackb reset resetb vdig 0 adc_side
@@ -53,5 +54,11 @@ save samplep samplen
 tran 10n 288.5u 39u 10n
 let sample = v(samplep)-v(samplen)
 wrdata thd.txt sample
+
+alterparam gain=4
+reset
+tran 10n 288.5u 39u 10n
+let sample = v(samplep)-v(samplen)
+wrdata thd_g4.txt sample
 .endc
 .end

@@ -49,11 +49,16 @@ def main(argv):
     parser.add_argument("--phase", type=float, required=True)
     parser.add_argument("--count", type=int, required=True)
     parser.add_argument("--cycles", type=int, required=True)
+    parser.add_argument("--tag", help="inserted before each figure's unit, as in thd_g4_db")
     args = parser.parse_args(argv)
 
     time, values = read(args.file, ["time", args.column])
     _, samples = sample(time, values, args.start, args.period, args.phase, args.count)
-    return distortion(samples, args.cycles)
+    figures = distortion(samples, args.cycles)
+    if args.tag:
+        figures = [(f"{stem}_{args.tag}_{unit}", value)
+                   for (stem, unit), value in ((name.rsplit("_", 1), value) for name, value in figures)]
+    return figures
 
 
 if __name__ == "__main__":

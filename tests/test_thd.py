@@ -86,6 +86,13 @@ def test_command_line(tmp_path):
     assert result["hd3_db"] == pytest.approx(-50, abs=1e-4)
 
 
+def test_tagged_names(tmp_path):
+    result = figures(command("thd", *arguments(transient(tmp_path / "thd.txt", {3: -50, 2: -70}), tag="g4")))
+    assert list(result) == ["thd_g4_db", "hd2_g4_db", "hd3_g4_db", "hd4_g4_db", "hd5_g4_db", "amplitude_g4_vpp"]
+    assert result["hd2_g4_db"] == pytest.approx(-70, abs=1e-3)
+    assert result["hd3_g4_db"] == pytest.approx(-50, abs=1e-4)
+
+
 @pytest.mark.parametrize("kind", BAD_INPUTS)
 def test_bad_input(tmp_path, kind):
     path = spoil(transient(tmp_path / "thd.txt", {3: -50}), kind)

@@ -23,15 +23,15 @@ C {ipin.sym} 0 0 0 0 {name=p8 lab=g8}
 C {ipin.sym} 0 20 0 0 {name=p9 lab=g8b}
 C {iopin.sym} 0 40 0 0 {name=p10 lab=vdd}
 C {iopin.sym} 0 60 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1 W=2.85 L=82.15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1 W=2.85 L=81.11 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l1 lab=vin}
 C {lab_pin.sym} 200 30 0 1 {name=l2 lab=tapa}
 C {lab_pin.sym} 180 0 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R2A W=2.85 L=68.98 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=R2A W=2.85 L=68.91 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -30 0 1 {name=l4 lab=tapa}
 C {lab_pin.sym} 300 30 0 1 {name=l5 lab=tapc}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R2B W=2.85 L=104.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R2B W=2.85 L=103.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l7 lab=tapc}
 C {lab_pin.sym} 400 30 0 1 {name=l8 lab=tapb}
 C {lab_pin.sym} 380 0 0 0 {name=l9 lab=vss}
