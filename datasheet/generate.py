@@ -18,13 +18,19 @@ SHADES = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 CHARACTERISTICS = [
     ("supply_current", "Supply current, vdd", "at rest"),
     ("gain_error_g2", "Gain error, gain 2", "1 kHz, from the sensor's open-circuit voltage"),
+    ("gain_error_g4", "Gain error, gain 4", "1 kHz, from the sensor's open-circuit voltage"),
     ("gain_error_g8", "Gain error, gain 8", "1 kHz, from the sensor's open-circuit voltage"),
     ("gain_error_g2_mismatch", "Gain error, gain 2, mismatch", "mean and 3 sigma, 20 samples"),
+    ("gain_error_g4_mismatch", "Gain error, gain 4, mismatch", "mean and 3 sigma, 20 samples"),
     ("gain_error_g8_mismatch", "Gain error, gain 8, mismatch", "mean and 3 sigma, 20 samples"),
+    ("bandwidth_g4", "Bandwidth, gain 4", "-3 dB"),
     ("bandwidth_g8", "Bandwidth, gain 8", "-3 dB"),
+    ("thd_g4", "Total harmonic distortion", "gain 4, 20 kHz, 0.8 Vpp differential"),
     ("thd", "Total harmonic distortion", "gain 8, 20 kHz, 0.8 Vpp differential"),
     ("noise_g8", "Input-referred noise", "gain 8, 100 Hz to 100 kHz, by .noise"),
-    ("dynamic_range", "Dynamic range", "gain 8, full-scale sine against the noise"),
+    ("sampled_noise", "Input-referred noise, as sampled", "gain 8, 100 Hz to 100 MHz, by .noise"),
+    ("dynamic_range", "Dynamic range", "gain 8, full-scale sine against the noise to 100 kHz"),
+    ("sampled_dynamic_range", "Dynamic range, as sampled", "gain 8, full-scale sine against the sampled noise"),
     ("offset_sigma", "Input offset", "sigma, 20 samples"),
     ("output_cm", "Output common mode minus vcm", "vcm = 0.6 V"),
     ("output_cm_mismatch", "Output common mode, mismatch", "mean and 3 sigma, 20 samples"),
@@ -35,6 +41,7 @@ CHARACTERISTICS = [
     ("psrr_mismatch", "Supply rejection, differential", "10 kHz, input-referred, 20 samples"),
     ("psrr_common_mode", "Supply rejection, common mode", "10 kHz, at the output"),
     ("dm_phase_margin", "Phase margin, differential loop", "gain 2"),
+    ("dm_phase_margin_g4", "Phase margin, differential loop", "gain 4"),
     ("cm_phase_margin", "Phase margin, common-mode loop", ""),
     ("cm_phase_margin_well", "Phase margin, common-mode loop", "with the kit's well diode on nd"),
     ("cm_loop_gain_low", "Common-mode loop gain", "10 Hz, gain 2, sensor common mode 0.50 V"),
@@ -46,14 +53,18 @@ CHARACTERISTICS = [
     ("overload_recovery", "Overload recovery", "to 1 % of full scale, twice full scale released"),
     ("gain_change_settling", "Gain change, settled before ready", "to 0.1 % of full scale, margin"),
     ("gain_change_overshoot", "Gain change, overshoot", "sensor at full scale, % of 0.8 V"),
+    ("gain_change_gain_error_g4", "Gain error after a change to 4", "sensor at 50 mV"),
     ("gain_change_gain_error_g8", "Gain error after a change to 8", "sensor at 50 mV"),
     ("gain_change_gain_error_g2", "Gain error after a change to 2", "sensor at 50 mV"),
-    ("function", "Whole circuit, worst sample error", "ADC running, gain change, % of 0.8 V"),
+    ("function", "Whole circuit, worst sample error", "ADC running, gain changes, % of 0.8 V"),
     ("junction_current", "Mirror junction current", "70 C, over the mirror current"),
     ("model_bandwidth", "Model against transistors", "gain-8 bandwidth"),
 ]
 
 MODEL_ROWS = {"dynamic_range", "model_bandwidth"}
+
+# a full-scale sine of 0.8 Vpp differential at the output, referred to the input at gain 8
+FULL_SCALE_INPUT_RMS = 0.8 / (2 * np.sqrt(2)) / 8
 
 
 class TableError(Exception):
@@ -96,7 +107,20 @@ def read_values(path):
     return values, units
 
 
+def dynamic_range(noise_entries):
+    """(where, dB) of a full-scale sine against each (where, input-referred uVrms) noise entry."""
+    entries = []
+    for where, noise in noise_entries:
+        if not noise > 0:
+            raise TableError(f"noise {noise:g} uV at {where} must be positive")
+        entries.append((where, 20 * np.log10(FULL_SCALE_INPUT_RMS / (noise * 1e-6))))
+    return entries
+
+
 def characteristics(values, units):
+    if "sampled_noise" in values:
+        values = dict(values, sampled_dynamic_range=dynamic_range(values["sampled_noise"]))
+        units = dict(units, sampled_dynamic_range="dB")
     missing = [name for name, _, _ in CHARACTERISTICS if name not in values]
     if missing:
         raise TableError(f"no values for {', '.join(missing)}")
@@ -156,7 +180,7 @@ def save(fig, path, source):
 def response_figure(runs, output):
     fig, axis = figure("Closed-loop response", "frequency (Hz)", "gain (dB)")
     for corner in CORNERS:
-        for gain in (2, 8):
+        for gain in (2, 4, 8):
             frequency, response = read(run_file(runs, "ac", corner, f"ac_g{gain}.txt"),
                                        ["frequency", f"response{gain}"])
             label = corner if gain == 8 else None

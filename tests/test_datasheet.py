@@ -16,8 +16,9 @@ def values_file(path, lines):
 
 
 def complete(extra):
-    """One tt value for every row of the datasheet, then extra lines."""
-    return [f"{name},tt,1.0,%,schematic" for name, _, _ in generate.CHARACTERISTICS] + extra
+    """One tt value for every row of the datasheet but the derived one, then extra lines."""
+    return [f"{name},tt,1.0,%,schematic" for name, _, _ in generate.CHARACTERISTICS
+            if name != "sampled_dynamic_range"] + extra
 
 
 @pytest.mark.parametrize("order", [["tt,-0.75", "ss_cold,-0.47", "ff_hot,-1.19"],
@@ -51,6 +52,27 @@ def test_table_line(tmp_path):
     table = {cells[0]: cells for cells in generate.characteristics(values, units)}
     assert table["Bandwidth, gain 8"][2:] == ["883.5", "986.7", "1063", "kHz", "extracted"]
     assert table["Dynamic range"][6] == "model"
+
+
+@pytest.mark.parametrize("order", [["tt,24.4", "ss_cold,22.3", "ff_hot,35.3553"],
+                                   ["ff_hot,35.3553", "ss_cold,22.3", "tt,24.4"]])
+def test_sampled_dynamic_range(tmp_path, order):
+    # 35.36 uVrms against the 35.36 mVrms of a full-scale sine at gain 8 is 60 dB; less noise, more range
+    rows = [line for line in complete([]) if not line.startswith("sampled_noise,")]
+    rows += [f"sampled_noise,{entry},uV,extracted" for entry in order]
+    values, units = generate.read_values(values_file(tmp_path / "values.csv", rows))
+    table = {cells[0]: cells for cells in generate.characteristics(values, units)}
+    assert table["Dynamic range, as sampled"][2:] == ["60", "63.22", "64", "dB", "extracted"]
+    assert table["Input-referred noise, as sampled"][2:5] == ["22.3", "24.4", "35.36"]
+
+
+@pytest.mark.parametrize("noise", ["0", "-24.4"])
+def test_sampled_dynamic_range_needs_positive_noise(tmp_path, noise):
+    rows = [line for line in complete([]) if not line.startswith("sampled_noise,")]
+    rows += [f"sampled_noise,tt,{noise},uV,extracted"]
+    values, units = generate.read_values(values_file(tmp_path / "values.csv", rows))
+    with pytest.raises(generate.TableError, match="positive"):
+        generate.characteristics(values, units)
 
 
 def test_single_value_is_typical_only(tmp_path):

@@ -50,56 +50,70 @@ The datasheet is doc/datasheet.rst.
 
 ## Gain-control logic
 
-sahla_gainctl (rtl/sahla_gainctl.sv, SystemVerilog) drives sel2 and sel8. It runs on the ADC's
-conversion clock from vdig and is synthesised to sky130_fd_sc_hd cells.
+sahla_gainctl (rtl/sahla_gainctl.sv, SystemVerilog) drives sel2, sel4 and sel8. It runs on the
+ADC's conversion clock from vdig and is synthesised to sky130_fd_sc_hd cells.
 
 | port | direction | function |
 |---|---|---|
 | clock | input | ADC conversion clock, 4.096 MHz (16 clocks a 256 kS/s conversion) |
 | reset_n | input | active-low reset; asserts at once, the state machine leaves reset two edges after release |
-| gain | input | asynchronous gain pin: 0 asks for gain 2, 1 for gain 8 |
+| gain[1:0] | input | asynchronous gain pin: 0 asks for gain 2, 1 for gain 4, 2 for gain 8; 3 holds the gain that stands |
 | sel2 | output | gain-2 tap select, active high; high at reset |
+| sel4 | output | gain-4 tap select, active high |
 | sel8 | output | gain-8 tap select, active high |
 | ready | output | high once the selected tap has settled for SETTLE clocks |
 
-The pin passes two synchroniser stages, and a third stage takes a new level only once two
-successive edges agree, so a pulse shorter than one clock period never changes the gain. A
-change turns both selects on for OVERLAP clocks (make before break), releases the old one, and
-raises ready SETTLE clocks later. A change asked for during the overlap is taken up when the
-overlap ends, and a change during the settle count restarts the change. Reset puts the amplifier
-at gain 2 with ready low until the first settle count ends. The counts are parameters, OVERLAP
-= 2 and SETTLE = 16.
+Code 3 asks for no gain of its own. The string carries only three taps, so the logic ignores the
+request and keeps the target it has, and a stray code neither opens a tap that does not exist
+nor starts a change that would drop ready.
+
+The pin passes two synchroniser stages, and a third stage takes a new code only once two
+successive edges agree on both bits. A pulse on either bit shorter than one clock period, and the
+intermediate code of two bits that change up to one clock period apart, never change the gain.
+Every change, between any two gains, turns the new select on with the old one still on for
+OVERLAP clocks (make before break), then releases the old one and raises ready SETTLE clocks
+later. A change asked for during the overlap is taken up when the overlap ends, and a change
+during the settle count restarts the change. Reset puts the amplifier at gain 2 with ready low
+until the first settle count ends. The counts are parameters, OVERLAP = 2 and SETTLE = 16.
 
 | interval, as the logic bench measures it | clocks |
 |---|---|
-| gain pin change to both selects high | 4 to 5, by the pin's phase to the clock |
-| both selects high | 2 |
+| gain pin change to two selects high | 4 to 5, by the pin's phase to the clock |
+| two selects high | 2 |
 | old select low to ready | 16 |
 | reset release to ready | 18 |
-| pin pulse rejected at every phase | up to 1 clock period |
-| pin pulse taken at every phase | 2 clock periods or longer |
+| pulse on either bit or both, rejected at every phase | up to 1 clock period |
+| pulse on either bit or both, taken at every phase | 2 clock periods or longer |
+| intermediate code while both bits change, rejected at every phase | bits up to 1 clock period apart |
 
-The logic bench (benches/gainctl_bench.sv, Icarus) compares sel2, sel8 and ready every clock
-against a reference model of this timing (benches/gainctl_model.sv). It covers every gain
-change, a request equal to the present gain, changes during the overlap and the settle count,
-changes during reset, reset during a change, pulses from 1/16 to 40/16 of a period at 16 phases,
-and 4000 seeded random events, and it checks the invariants directly: never both selects low,
-both high only for the overlap, ready only after the settle count. The reset test
-(benches/gainctl_reset.sv) drives the pin with x and z around six reset instants and counts
-every unknown output bit from the first edge after reset. The whole-circuit benches function and
-gainchange run the same RTL inside ngspice through d_cosim (Icarus), with the kit's
-sky130_fd_sc_hd cells driving sel2 (an inverter, fed the inverted select) and sel8 (a buffer)
-from vdig. d_cosim gives every output 0 at the operating point, so the inverted sel2 starts the
-run in the logic's reset state, gain 2, instead of with both taps open.
+The intervals are the same for all six changes among the three gains.
+
+The logic bench (benches/gainctl_bench.sv, Icarus) compares sel2, sel4, sel8 and ready every
+clock against a reference model of this timing (benches/gainctl_model.sv). At 16 pin phases it
+moves the pin from each gain, and from code 3 with each gain standing, to every code, which
+covers the six changes, requests of the present gain and code 3. It also covers pulses from
+1/16 to 40/16 of a period at 16 phases on either bit and on both, both bits changing 1/16 to 16/16
+of a period apart in both orders at 16 phases, changes during the overlap and the settle count,
+changes during reset, reset during a change, and 4000 seeded random events. It checks the
+invariants directly: never every select low, two high only for the overlap and never three, the
+old select kept on until the overlap ends, ready only after the settle count. The reset test
+(benches/gainctl_reset.sv) drives the pin bits with x and z, both bits or one of them, around
+six reset instants and counts every unknown bit of the four outputs from the first edge after
+reset. The whole-circuit benches function and gainchange run the same RTL inside ngspice through
+d_cosim (Icarus, benches/gainctl_cosim.sv: one input vector of clock, reset_n and the two gain
+bits, one output vector of the inverted sel2, sel4, sel8 and ready), with the kit's
+sky130_fd_sc_hd cells driving sel2 (an inverter, fed the inverted select), sel4 and sel8
+(buffers) from vdig. d_cosim gives every output 0 at the operating point, so the inverted sel2
+starts the run in the logic's reset state, gain 2, instead of with every tap open.
 
 flow/run.sh takes the logic through the kit's stock OpenROAD flow (ORFS, platform sky130hd) to a
 routed layout, with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries and a 5 % derate on
 cell and net delays. flow/sahla_gainctl.sdc clocks it at 20 ns, far shorter than the 244 ns period
 of the conversion clock, and gives the written reasons for the asynchronous inputs. The flow's own
-LVS is left out because it fails as installed on this machine. The routed block holds 83 cells and
-27 tap cells on a 48.98 by 48.98 um die. In the last sign-off run its worst setup slack is 1.303 ns
-(slow corner, the 2 ns bound from reset_n) and its worst hold slack 0.107 ns (fast corner, within
-the reset synchroniser), with no DRC or antenna violation after routing.
+LVS is left out because it fails as installed on this machine. The routed block holds 119 cells
+and 31 tap cells on a 57.38 by 57.38 um die. In the last run of flow/run.sh its worst setup slack
+is 1.147 ns (slow corner, the 2 ns bound from reset_n) and its worst hold slack 0.109 ns (fast
+corner, within the gain pin's synchroniser), with no DRC or antenna violation after routing.
 
 ## Sensor common-mode range
 
