@@ -213,6 +213,75 @@ moves the tails and the feeds alike on both sides, so it reaches the differentia
 through mismatch. These were copies of the noise bench deck of the sign-off run, with the
 extracted core, not kept.
 
+Noise that the ADC samples
+--------------------------
+
+The ADC samples the amplifier's noise over its whole bandwidth and folds it into its first
+Nyquist band. With the string at Ra = 20 kOhm and the ADC's 2 pF straight on the OTA outputs,
+the differential output noise at gain 8, from .noise with the ADC switch closed and integrated
+from 100 Hz to 100 MHz, was 343 uV at tt and 371 uV at ff_hot: 42.9 and 46.4 uV referred to the
+input, against the 30 uV of row sampled_noise. The output density stayed near 270 nV/rtHz up to
+about 1 MHz and fell at first order above it, so a third of the power lay between 1 and 10 MHz.
+ngspice's per-device noise summary put half of the power in R1, a fifth in the OTA pair and a
+tenth in the mirror loads. Four designs were run (the wide-band noise deck and the ac bench, at
+the three corners):
+
+1. Ra halved to 10 kOhm, the string 2.85 um wide so that it keeps twice the area of the 1.41 um
+   string and with it the ratio matching: 309 uV at ff_hot (38.7 uV), short of the row.
+2. The closed-loop bandwidth lowered by a larger Miller capacitor alone was estimated from the
+   spectrum at ff_hot and not run: 30 uV needs 0.42 times the bandwidth, which puts the gain-8
+   bandwidth at 393 kHz at ss_cold, below the specification's 400 kHz.
+3. Ra halved, and a reservoir of 6 pF from each output to vss behind 20 kOhm outside the loop:
+   27.6 uV at ff_hot. The output common mode then followed a vcm step through the same RC, and
+   cm_step_settling read 0.98 us at ss_cold against 1 us.
+4. Ra halved, and the reservoir as 3 pF across the outputs behind 20 kOhm a side
+   (sahla_reservoir): the differential pole stays near 1 MHz, while the common mode sees only the
+   ADC's 2 pF behind 20 kOhm. sampled_noise reads 24.5, 22.3 and 27.7 uV at tt, ss_cold and
+   ff_hot, and cm_step_settling 0.30 us at worst. This is the design.
+
+The reservoir is two MIM capacitors of 1.5 pF turned opposite ways, so that each output carries
+one bottom plate. At the start of a track phase the ADC's capacitors, reset to vcm, take a quarter
+of the differential output from the 6 pF that each side then sees, and the 20 kOhm restore it
+with a time constant of 160 ns, about twelve of them within the 1.948 us track phase. The
+series resistors add 4 uV input-referred (kT/C of 8 pF a side, by hand). The cost of the lower
+string resistance is a heavier load on the OTA, which lowered the open-loop gain, and a gain
+that depends twice as much on the sensor's resistance (next entry). The in-band noise of row
+noise_g8 fell from 12.1 to 10.4 uV at tt, and the gain-8 bandwidth, which now includes the
+reservoir's pole, from 1047 to 638 kHz at tt (538 kHz at ss_cold, 501 kHz at ff_passives_high).
+
+Gain-error budget
+-----------------
+
+The gain from the sensor's open-circuit voltage is the resistance beyond the tap over the
+sensor's 500 Ohm leg and the string before the tap. The sensor's leg does not follow the kit's
+resistor corners, and at Ra = 10 kOhm it is 5 % of Ra instead of 2.5 %, so the passive corners
+(about ±12 %) move the gain-8 ratio by ±0.6 %, and a lower string resistance also loads the OTA
+more. With the ratios drawn at their nominal values, the ac bench read the gain-8 error as
+-1.01 % at tt, -0.42 % at ss_cold and -1.88 % at ff_hot, and over the crossings from -2.07 %
+(ss_passives_low) to -0.26 % (ff_passives_high). The ratios are now drawn above nominal by the
+centre of that spread, 1.17 % at gain 8, 0.69 % at gain 4 and 0.46 % at gain 2, by shortening
+R1, R2a and R2b (solved at the tt resistance of res_high_po, 143 Ohm + 113.9 Ohm/um at
+2.85 um). That is a choice of the drawn ratios, not a trim.
+
+The terms of the budget, from the ac, cmrange and mismatch runs at tt (3 sigma of 20 samples at
+tt and at ss_cold, which read the same sigma):
+
+================================================  ==============  ==============  ==============
+term                                              gain 8          gain 4          gain 2
+================================================  ==============  ==============  ==============
+corners and crossings, sensor at 0.6 V            -0.95 to +0.91  -0.54 to +0.52  -0.32 to +0.33
+sensor common mode 0.50 to 0.75 V, tt             -0.08 to +0.04  -0.05 to +0.03  -0.03 to +0.02
+ratio mismatch, 3 sigma                           ±0.32           ±0.18           ±0.12
+sum                                               ±1.35           ±0.77           ±0.48
+================================================  ==============  ==============  ==============
+
+Gains 4 and 2 meet a goal of ±1 % at every corner, crossing and 3 sigma. Gain 8 does not: it
+reads +0.74 % at ss_cold, +1.06 % at ss_cold with 3 sigma of mismatch, and up to ±1.35 % at the
+crossings with passives against transistors. The spread is set by the passives against the ideal
+sensor leg and by the loop gain, and centring cannot narrow
+it. A sensor of 1.2 kOhm instead of 1 kOhm moves gain 8 by a further -1.0 %, gain 4 by -0.56 %
+and gain 2 by -0.33 % (by hand from the ratios).
+
 Drawing the core
 ----------------
 

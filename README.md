@@ -2,11 +2,16 @@
 
 SAHLA is a fully differential programmable-gain amplifier for a sensor readout chip on SKY130. It
 runs from a 1.2 V rail (1.14 to 1.26 V, 0 to 70 C), takes a 1 kOhm differential sensor biased at
-0.6 V, and drives the 2 pF sampling capacitors of a SAR ADC. The gain is 2 or 8, chosen on a pin.
+0.6 V, and drives the 2 pF sampling capacitors of a SAR ADC. The gain is 2, 4 or 8, chosen on a
+two-bit pin.
 
 The amplifier is an inverting resistive-feedback stage around one two-stage Miller OTA. Each side
-has one res_high_po string from the sensor to the opposite output, and a transmission gate
-connects one of its two taps to the OTA input. The output common mode follows vcm through a
+has one res_high_po string from the sensor to the opposite OTA output, and a transmission gate
+connects one of its three taps to the OTA input. Outside the loop, 20 kOhm in series with each
+output and 3 pF across the outputs (sahla_reservoir) put a differential pole near 1 MHz ahead of
+the ADC. It cuts the amplifier's noise above the closed-loop bandwidth, which the ADC would
+otherwise fold into its band, and it holds the charge that the ADC's track switch draws. The
+output common mode follows vcm through a
 common-mode loop whose error amplifier is loaded by a bulk-driven PMOS current mirror: every mirror
 device sits in its own n-well with its bulk on the diode node, and its gate is biased so that the
 diode's source-to-drain voltage, and with it the forward source-bulk voltage, stays near 0.25 V.
@@ -24,15 +29,23 @@ common-mode loop opened at its sense node holds no inner positive loop, and the 
 mode may range from 0.50 to 0.75 V.
 
 ```
- vinp/vinn ──► sahla_feedback (x2) ── tap ──► sahla_core ──► sahla_stage2 ──► voutp/voutn ──► ADC
-               string R1 R2 R3,              OTA pair,       lvt PMOS CS,           │
-               lvt tap switches,             bulk-driven     NMOS sinks,            │
-               lead capacitor                loads, error    Miller C + R,          │
-                   ▲                         pair, diodes    start-up clamp         │
- sel2, sel8 ──► sahla_switch                     ▲  ◄──── cms ──── sahla_cmsense ◄──┘
-                                                 │
+ vinp/vinn ──► sahla_feedback (x2) ── tap ──► sahla_core ──► sahla_stage2 ── outp/outn ──► sahla_reservoir ──► voutp/voutn ──► ADC
+               string R1 R2a R2b R3,         OTA pair,       lvt PMOS CS,        │         20 kOhm a side,
+               three lvt tap switches,       bulk-driven     NMOS sinks,         │         3 pF across
+               lead capacitors               loads, error    Miller C + R,       │
+                   ▲                         pair, diodes    start-up clamp      │
+ sel2, sel4, ──► sahla_switch                    ▲  ◄──── cms ──── sahla_cmsense ◄┘
+ sel8                                            │
  ibias ──────► sahla_bias ── tail, etail (replica loops), nbias, vbg (mirror gate replica)
 ```
+
+Each string runs from the sensor through R1 to tap A (gain 8), R2a to tap C (gain 4), R2b to tap
+B (gain 2) and R3 to the opposite OTA output. With Ra = 10 kOhm, the sensor's 500 Ohm leg and R1
+together, the segments are Ra, 0.8 Ra, 1.2 Ra and 6 Ra, and the gain at a tap is the resistance
+beyond it over the resistance before it: 8, 4 and 2. The drawn ratios are set 1.17 %, 0.69 % and
+0.46 % above these (R1, R2a and R2b slightly shorter), so that they cancel the typical error of
+the finite loop gain and the gain errors lie centred on zero over the corners and crossings
+(design notes, gain-error budget).
 
 The datasheet is doc/datasheet.rst.
 
@@ -46,7 +59,7 @@ The datasheet is doc/datasheet.rst.
 | vcm | input | output common-mode reference, 0.6 V |
 | vinp, vinn | input | from the sensor |
 | voutp, voutn | output | to the ADC; voutp - voutn = gain x (vinp - vinn) at the sensor |
-| sel2, sel8 | input | tap selects at vdig level, active high, from sahla_gainctl; one is high except during a change |
+| sel2, sel4, sel8 | input | tap selects at vdig level, active high, from sahla_gainctl; one is high except during a change, when two are |
 
 ## Gain-control logic
 
