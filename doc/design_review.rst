@@ -6,7 +6,9 @@ design work, once more afterwards (cases 8 and 9) and once after reading the wav
 closed design (cases 10 to 12). The gain-control logic and the benches that run it through d_cosim
 were read and simulated against the same requirements after they were built (cases 13 to 16). The
 signed-off design was reviewed once more from its drawn core, the extraction, the benches, their
-waveforms and the model (cases 17 to 23). The table keeps each fault that was shown, the fix in
+waveforms and the model (cases 17 to 23). The third gain, the strings at half their resistance
+and the output reservoir were reviewed by simulation against the same requirements after they
+were built (cases 24 to 26). The table keeps each fault that was shown, the fix in
 the design, and the run that covers it. Every figure in the fix and covered-by columns comes from
 ``signoff run signoff/sahla.toml`` of the design as it now stands, with the drawn sahla_core
 extracted and the other cells from their schematics, or from ``signoff run
@@ -192,10 +194,14 @@ it was reviewed.
        tt, +60.4 at ss_cold and +130.8 at ff_hot at 0.50 V; +1694 or more at 0.75 V.
    * - 19
      - Gain 8, tt: 97 uV of differential output noise over 100 Hz to 100 kHz but 340 uV to
-       100 MHz, all of which the ADC folds into its first Nyquist band.
+       100 MHz, all of which the ADC folds into its first Nyquist band: 42.5 uV input-referred,
+       a dynamic range of 58.4 dB as the ADC samples it.
      - serious
-     - Open: the sampled-noise row and a design that meets it come in a later change.
-     - signoff/pending, row sampled_noise.
+     - The strings at half their resistance (Ra = 10 kOhm, 2.85 um wide) and sahla_reservoir
+       outside the loop: 20 kOhm a side and 3 pF across the outputs, a differential pole near
+       1 MHz (design notes, noise that the ADC samples).
+     - Row sampled_noise (bench noise, 100 Hz to 100 MHz over the gain of 8, every corner):
+       27.7 uV at ff_hot against 30 uV. Rows bandwidth_g8 (538 kHz at ss_cold) and function.
    * - 20
      - The model is compared with the transistors on the gain-8 bandwidth, which its fit fixes.
        Off the fit it errs by 6.3 dB on THD at 100 kHz, 15 % on slew and 72 % on the vcm-step
@@ -229,3 +235,29 @@ it was reviewed.
      - One run of the noise bench with 5 uA of shot noise on the reference, at tt and over 10
        mismatch samples: at most 0.0054 uV added to the input-referred figure (design notes,
        reference noise).
+   * - 24
+     - At Ra = 10 kOhm the sensor's 500 Ohm leg, which does not follow the kit's resistor corners,
+       is 5 % of Ra: with the ratios drawn at their nominal values the gain-8 error read -1.88 %
+       at ff_hot and -2.07 % at ss_passives_low.
+     - serious
+     - The ratios are drawn above nominal by the centre of the spread over the corners and
+       crossings (1.17, 0.69 and 0.46 % at gains 8, 4 and 2), and the budget is in the design
+       notes (gain-error budget).
+     - Rows gain_error_g2, _g4, _g8 and their mismatch rows: gain 8 from -0.75 % (ff_hot) to
+       +0.74 % (ss_cold), and -0.20 to +0.43 % at 3 sigma at tt. ``make crossings``.
+   * - 25
+     - A reservoir of 6 pF from each output to vss behind 20 kOhm also filters the output common
+       mode, so a 20 mV step on vcm settled to 1 % in 0.98 us at ss_cold against 1 us.
+     - serious
+     - The reservoir is 3 pF across the outputs, which filters the differential signal only.
+     - Row cm_step_settling: 0.30 us at ff_hot, the worst corner.
+   * - 26
+     - The gain pin's bits change exactly one clock period apart, each on a clock edge: both
+       samples of the intermediate code can resolve from metastability to that code, and the
+       logic then takes it as a request.
+     - minor
+     - None in the logic. The README asks the driver of the pin to change both bits within one
+       clock period of each other; sahla_gainctl's own bench changes them up to one period apart
+       with ideal sampling only.
+     - Logic bench (both bits 1/16 to 16/16 of a period apart, in both orders, at 16 phases).
+       Metastability is not simulated.

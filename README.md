@@ -83,6 +83,9 @@ nor starts a change that would drop ready.
 The pin passes two synchroniser stages, and a third stage takes a new code only once two
 successive edges agree on both bits. A pulse on either bit shorter than one clock period, and the
 intermediate code of two bits that change up to one clock period apart, never change the gain.
+The driver of the pin must change both bits less than one clock period apart: bits that change
+exactly one period apart, each on a clock edge, can both be sampled as the intermediate code if
+both samples resolve from metastability to it, and the logic then takes that code.
 Every change, between any two gains, turns the new select on with the old one still on for
 OVERLAP clocks (make before break), then releases the old one and raises ready SETTLE clocks
 later. A change asked for during the overlap is taken up when the overlap ends, and a change
@@ -195,11 +198,13 @@ other cells and of the whole IP, the third gain and the chopped input stage.
 | psrr_mismatch (10 kHz, every sample) | 60 dB or more | 83.2 dB least | | | extracted core |
 
 The function bench runs the whole circuit, with the logic in d_cosim and the ADC clocked, through
-23 conversions with sensor steps and a gain change. It judges every sample whose expected output
-stays within 1 mV, and whose ready stays high, through its whole track phase (the 1.948 us up to
-the sample), so a sensor step during the hold phase does not exclude the sample after it. It
-leaves out two of its 23 samples: the first conversion after reset, whose track phase opens
-43 ns before ready rises, and the conversion tracked while ready is low during the gain change.
+27 conversions with sensor steps and three gain changes while the ADC converts: 2 to 4, 4 to 8
+(both pin bits at once) and 8 to 2. It judges every sample whose expected output stays within
+1 mV, and whose ready stays high, through its whole track phase (the 1.948 us up to the sample),
+so a sensor step during the hold phase does not exclude the sample after it. It leaves out seven
+of its 27 samples: the first conversion after reset, whose track phase opens 43 ns before ready
+rises, and at each gain change the conversion during which the pin changes (the expected output
+steps in its track phase) and the next one, tracked while ready is low.
 
 The junction row sums the source and drain junction currents of the mirror devices whose bulk is
 the diode node, as ngspice reports them for each device ([ibs] and [ibd]), and divides the sum
