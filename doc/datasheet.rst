@@ -3,7 +3,7 @@ SAHLA programmable-gain amplifier
 
 SAHLA is a fully differential programmable-gain amplifier for a sensor readout chip on SKY130.
 It runs from a 1.2 V rail, takes a 1 kOhm differential sensor biased near 0.6 V, and drives the
-2 pF sampling capacitors of a SAR ADC with a gain of 2 or 8. The output common mode follows the
+2 pF sampling capacitors of a SAR ADC with a gain of 2, 4 or 8. The output common mode follows the
 vcm pin through a common-mode loop whose error amplifier is loaded by a bulk-driven PMOS current
 mirror, which keeps the loop working at 1.14 V without the threshold voltage that a gate-driven
 mirror would cost. The gain-control logic sahla_gainctl runs on the ADC's conversion clock and
@@ -13,30 +13,33 @@ Function
 --------
 
 The amplifier is inverting. Each side has one res_high_po string from the sensor to the opposite
-output, and a transmission gate connects one of its two taps to the OTA input. Tap A gives a gain
-of 8 and tap B a gain of 2, both from the sensor's open-circuit voltage, so the sensor's own
-500 Ohm per leg is part of the gain::
+OTA output, and a transmission gate connects one of its three taps to the OTA input. Tap A gives a
+gain of 8, tap C a gain of 4 and tap B a gain of 2, all from the sensor's open-circuit voltage, so
+the sensor's own 500 Ohm per leg is part of the gain::
 
    voutp - voutn = gain x (vinp - vinn at the sensor's open-circuit voltage)
 
 The OTA is a two-stage Miller amplifier with an nfet_01v8_lvt input pair. The tap switches carry
 only gate current, so their on-resistance sets neither the gain nor the distortion. The switch
-drivers run from vdig.
+drivers run from vdig. Between the OTA outputs and the pins, 20 kOhm in series with each output
+and 3 pF across them make a differential pole near 1 MHz, outside the loop. It filters the noise
+that the ADC would fold into its band and holds the charge that the ADC's track switch draws,
+while the common-mode loop, which senses the OTA outputs, sees only the ADC's 2 pF.
 
 Pins
 ----
 
-==============  =========  ==============================================================
-pin             direction  function
-==============  =========  ==============================================================
-vdd, vss        supply     analog rail and ground
-vdig            supply     logic supply of the switch drivers and of sahla_gainctl
-ibias           input      reference current into the IP
-vcm             input      output common-mode reference
-vinp, vinn      input      from the sensor
-voutp, voutn    output     to the ADC
-sel2, sel8      input      tap selects at vdig level, active high, from sahla_gainctl
-==============  =========  ==============================================================
+================  =========  ==============================================================
+pin               direction  function
+================  =========  ==============================================================
+vdd, vss          supply     analog rail and ground
+vdig              supply     logic supply of the switch drivers and of sahla_gainctl
+ibias             input      reference current into the IP
+vcm               input      output common-mode reference
+vinp, vinn        input      from the sensor
+voutp, voutn      output     to the ADC
+sel2, sel4, sel8  input      tap selects at vdig level, active high, from sahla_gainctl
+================  =========  ==============================================================
 
 Gain-control logic
 ~~~~~~~~~~~~~~~~~~
@@ -48,15 +51,18 @@ port        direction  function
 ==========  =========  ================================================================
 clock       input      the ADC's conversion clock, 4.096 MHz (16 clocks a conversion)
 reset_n     input      active low, asserts at once, released through two register stages
-gain        input      asynchronous gain pin, 0 for gain 2 and 1 for gain 8
+gain[1:0]   input      asynchronous gain pin: 0 for gain 2, 1 for gain 4, 2 for gain 8, 3 holds
 sel2        output     to sel2 of the amplifier, high at reset
+sel4        output     to sel4 of the amplifier
 sel8        output     to sel8 of the amplifier
 ready       output     high once the selected tap has settled
 ==========  =========  ================================================================
 
 A change on the gain pin passes two synchroniser stages and must then be seen on two successive
-clock edges, so a pulse shorter than one clock period never changes the gain. Both selects are
-then high for OVERLAP clocks, the old one goes low, and ready rises SETTLE clocks later. A
+clock edges on both bits, so a pulse on either bit shorter than one clock period never changes
+the gain. Both bits must change less than one clock period apart. Code 3 keeps the gain that
+stands, since the string has three taps. On every change the new select and the old one are
+high together for OVERLAP clocks, the old one goes low, and ready rises SETTLE clocks later. A
 change asked for during the overlap is taken up when the overlap ends, and a change during the
 settle count restarts the change. Reset puts the amplifier at gain 2 with ready low until the
 first settle count ends.
@@ -64,8 +70,8 @@ first settle count ends.
 =================================================  ==========================================
 interval                                           clocks (OVERLAP = 2, SETTLE = 16)
 =================================================  ==========================================
-gain pin change to both selects high               4 to 5, by the pin's phase to the clock
-both selects high                                  2
+gain pin change to two selects high                4 to 5, by the pin's phase to the clock
+two selects high                                   2
 old select low to ready                            16
 reset release to ready                             18
 pin pulse rejected at every phase                  up to 1 clock period
@@ -86,6 +92,7 @@ vcm                                              0.6                 V
 sensor common mode                     0.50      0.6       0.75      V
 sensor resistance, differential                  1                   kOhm
 input, differential, gain 2            -0.2                0.2       V
+input, differential, gain 4            -0.1                0.1       V
 input, differential, gain 8            -0.05               0.05      V
 load per side, through the ADC switch            2                   pF
 =====================================  ========  ========  ========  =====
