@@ -11,7 +11,7 @@ datasheet: netlist cosim layout model
 	for bench in ac noise step; do \
 		signoff sim signoff/sahla.toml $$bench --out $(DATASHEET_RUNS)/$$bench >$(DATASHEET_RUNS)/$$bench.log || exit 1; \
 	done
-	signoff sim signoff/sahla.toml model_sweeps --corner tt --out $(DATASHEET_RUNS)/model_sweeps \
+	signoff sim signoff/sahla.toml model_sweeps --corner tt,ss_cold --out $(DATASHEET_RUNS)/model_sweeps \
 		>$(DATASHEET_RUNS)/model_sweeps.log
 	$(PYTHON) datasheet/generate.py figures $(DATASHEET_RUNS) doc
 	$(PYTHON) datasheet/generate.py table $(SIGNOFF_VALUES) doc/characteristics.rst

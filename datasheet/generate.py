@@ -236,18 +236,33 @@ def read_sweep(path):
     return points
 
 
-def thd_figure(runs, output):
-    points = read_sweep(run_file(runs, "model_sweeps", "tt", "thd_sweep.csv"))
-    fig, axis = figure("THD on the model, tt", "differential output (Vpp)", "THD (dB)")
-    for gain, frequency, style in ((2, 20e3, "-"), (8, 20e3, "-"), (8, 100e3, "--")):
+SWEEP_CORNERS = ["tt", "ss_cold"]
+CURVES = [(2, 20e3, "-", "o"), (8, 20e3, "-", "s"), (8, 100e3, "--", "^")]
+
+
+def thd_curves(points, corner):
+    """(gain, frequency, amplitudes, values) of each of the datasheet's THD curves at one corner."""
+    curves = []
+    for gain, frequency, _, _ in CURVES:
         curve = sorted((amplitude, thd) for g, f, amplitude, thd in points if g == gain and f == frequency)
-        if not curve:
-            raise TableError(f"the sweep has no points at gain {gain} and {frequency:g} Hz")
+        if len(curve) < 2:
+            raise TableError(f"the sweep at {corner} has fewer than 2 points at gain {gain} "
+                             f"and {frequency:g} Hz")
         amplitudes, values = zip(*curve)
-        axis.plot(amplitudes, values, style, marker="o", markersize=3, linewidth=1,
-                  label=f"gain {gain}, {frequency / 1e3:g} kHz")
-    axis.legend(fontsize=8)
-    save(fig, output, "the model_sweeps bench at tt")
+        curves.append((gain, frequency, amplitudes, values))
+    return curves
+
+
+def thd_figure(runs, output):
+    fig, axis = figure("THD on the model", "differential output (Vpp)", "THD (dB)")
+    for corner in SWEEP_CORNERS:
+        points = read_sweep(run_file(runs, "model_sweeps", corner, "thd_sweep.csv"))
+        curves = zip(thd_curves(points, corner), CURVES)
+        for (gain, frequency, amplitudes, values), (_, _, style, marker) in curves:
+            axis.plot(amplitudes, values, style, marker=marker, color=SHADES[corner], markersize=3,
+                      linewidth=1, label=f"{corner}, gain {gain}, {frequency / 1e3:g} kHz")
+    axis.legend(fontsize=6)
+    save(fig, output, "the model_sweeps bench at tt and ss_cold")
 
 
 def main(argv):

@@ -386,8 +386,53 @@ core.
   saturates at three spans, and the common-mode correction is limited to 0.25 V.
 - OpenVAF reserves ``slew`` and ``input``, so they can't name parameters or variables.
 - A deck run by hand without the .spiceinit that signoff gives ngspice (compatibility mode hsa)
-  read an open-loop gain of 1330 instead of 1245. Every figure of the model comes from signoff's
-  runs.
+  read an open-loop gain of 1330 instead of 1245, and a hand run of the model bench moved the
+  transistors' THD by 2.3 dB. signoff writes that file into its run folder and points ngspice at
+  it through SPICE_USERINIT_DIR. The model bench now writes its own copy of the five settings
+  (num_threads=1, ng_nomodcheck, norefvalue, numdgt=10, ngbehavior=hsa) and points every run at
+  it, so a start-up file elsewhere no longer reaches it (tests/test_model_bench.py). Run by hand
+  at tt on the netlists of ``signoff sim signoff/sahla.toml model``, it printed all 71 figures
+  exactly as that run did.
+
+The model's comparison on figures that its fit does not set met these failures (runs of the model
+bench from a scratch configuration, extracted core, not kept):
+
+- The transistors' open-loop HD3 at 0.2 V per side falls with frequency: -51.2 dB at 4 kHz,
+  -62.5 dB at 20 kHz and -71.6 dB at 100 kHz at tt. The model's static cubic held it at -62.5 to
+  -63.7 dB, and its closed-loop THD at gain 8, 100 kHz read -73.1 dB against -79.2 dB. Inside the
+  Miller integrator the output stage's nonlinearity is divided by the local loop gain, which rises
+  above the dominant pole. The model now has a cubic term in the dominant pole's leak beside the
+  output's, both fitted at 20 and 100 kHz.
+- A least-squares fit of both cubic terms to the complex harmonics left the 20 kHz harmonic
+  1.0 dB low (-63.5 against -62.5 dB). The fit now matches both magnitudes, and the phase at
+  100 kHz stays 19 degrees off (155 against 174 degrees at tt). Newton's method on the magnitudes,
+  started from zero, found no solution in the first round at tt; it starts from the least-squares
+  fit.
+- A two-round estimate of each figure's exponent against its parameter, used at first for every
+  scaled figure, read the gain's exponent while the output resistance moved, and overshot the
+  gain by 4.7 % in the third round. It serves only the closed-loop slew rate, which follows the
+  model's limit only in part.
+- The 1 % settling of the vcm step read -37.8 % against the transistors at ff_hot, with a loop of
+  an integrator, a pole and a zero fitted to the closed response from vcm to the output common
+  mode (0.03 to 5 times its bandwidth): the transistors' step overshot 1.52 % at the pins and
+  decayed slowly, the model's 0.73 %, so the model entered the 1 % band at the first pass. Three
+  attempts: the same loop fitted from 0.1 to 2 times the bandwidth read -37.2 %; a doublet added
+  to the closed response and fitted to it by Levenberg-Marquardt (a script, not kept) found it
+  at 1.7 MHz with the residual unchanged; the loop gain T = H/(g - H) fitted in logarithms, where
+  the doublet weighs as much as the crossover, puts a lag doublet at 1.19 and 1.34 MHz at ff_hot,
+  and the row reads +3.6 %.
+- Corrected pole by pole through their reciprocals, the doublet's pole and zero moved together,
+  and the model's loop gain was still 0.68 % off after eight rounds at tt. The common-mode
+  parameters are now fitted again each round to their own loop gain times the ratio that the
+  model still lacks, and every corner converges in five rounds.
+- The loop-gain fit stopped at ss_cold in the fourth round on a singular matrix, where the
+  doublet's pole and zero nearly met. Its step is now a damped least-squares solution.
+- The model bench's test read the title of benches/ac.sp, which the gain-4 change altered. The
+  bench runs its own closed-loop deck (benches/model/closed_ac.sp) at gains 8, 4 and 2.
+- With the Miller capacitors at a quarter (the planted fault miller_cap_quarter, in a copy of the
+  sign-off netlist), the model's margin at gain 2 reads 63.9, 67.7 and 60.8 degrees at tt, ss_cold
+  and ff_hot (transistors 64.5, 68.4 and 61.1), so row model_phase_margin (50 degrees or more) no
+  longer fails under that fault since the reservoir came in. The fault entry is unchanged.
 
 Gain-control logic
 ------------------

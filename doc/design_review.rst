@@ -203,13 +203,23 @@ it was reviewed.
      - Row sampled_noise (bench noise, 100 Hz to 100 MHz over the gain of 8, every corner):
        27.7 uV at ff_hot against 30 uV. Rows bandwidth_g8 (538 kHz at ss_cold) and function.
    * - 20
-     - The model is compared with the transistors on the gain-8 bandwidth, which its fit fixes.
-       Off the fit it errs by 6.3 dB on THD at 100 kHz, 15 % on slew and 72 % on the vcm-step
-       settling.
+     - The model was compared with the transistors on the gain-8 bandwidth alone, which its fit
+       fixes. Off the fit, at tt on the extracted core before the reservoir, it read -73.7 dB of
+       THD at gain 8, 100 kHz and 0.8 Vpp against -80.0 dB (its static cubic put the third
+       harmonic at -175 degrees against +122), a gain-2 slew rate of 4.76 against 4.16 V/us, and
+       a 1 % settling of a 20 mV vcm step of 0.157 against 0.557 us, with no overshoot against
+       2.8 %. The sweeps ran at tt only, and the bench run by hand, without signoff's .spiceinit,
+       moved the transistors' THD by 2.3 dB.
      - serious
-     - Open: rows on three figures that the fit does not set, and sweeps at ss_cold, come in a
-       later change.
-     - signoff/pending, row model_agreement.
+     - A cubic term in the leak of the model's dominant pole beside the output's, both fitted to
+       the open-loop third harmonic at 20 and 100 kHz; the slew rate fitted on a closed-loop step
+       at gain 2; a common-mode loop with a pole, a zero and a doublet, fitted to the loop gain
+       of the block bench. The bench writes its own .spiceinit, and ``make model-sweeps`` runs
+       tt and ss_cold (README, model; design notes, the model).
+     - Rows model_settling (0.1 % settling at gain 2, within ±10 %: +0.45 % at ff_hot),
+       model_thd_100k (within ±2 dB: -0.73 dB at ff_hot) and model_cm_settling (within ±25 %:
+       +3.6 % at ff_hot), bench model at every corner, from ``signoff sim signoff/sahla.toml
+       model``. tests/test_agreement.py, tests/test_fit.py and tests/test_model_bench.py.
    * - 21
      - The function bench judged a sample only after a whole steady period, so the first sample
        after every sensor step and the two after the gain change were dropped.

@@ -167,16 +167,24 @@ def slew_rate(time, values, start):
     return 0.6 * abs(step) / (crossings[1] - crossings[0])
 
 
-def harmonic_phase(samples, cycles, harmonic):
-    """Phase (degrees) of a harmonic against that harmonic's multiple of the fundamental's phase."""
+def harmonic(samples, cycles, harmonic):
+    """A harmonic over the fundamental as a complex ratio, its phase taken against that harmonic's
+    multiple of the fundamental's phase."""
     samples = np.asarray(samples, dtype=float)
     count = len(samples)
+    if samples.ndim != 1 or count < 3 or not np.all(np.isfinite(samples)):
+        raise MeasureError("harmonic: needs a vector of finite samples")
     spectrum = np.fft.fft(samples)
     fundamental = spectrum[cycles % count]
     tone = spectrum[harmonic * cycles % count]
     if fundamental == 0 or tone == 0:
         raise MeasureError(f"harmonic {harmonic} or the fundamental is zero")
-    return float(np.angle(tone / fundamental**harmonic, deg=True))
+    return complex(abs(tone) / abs(fundamental) * np.exp(1j * np.angle(tone / fundamental**harmonic)))
+
+
+def harmonic_phase(samples, cycles, harmonic_number):
+    """Phase (degrees) of a harmonic against that harmonic's multiple of the fundamental's phase."""
+    return float(np.angle(harmonic(samples, cycles, harmonic_number), deg=True))
 
 
 def cubic(samples, cycles):
@@ -194,6 +202,152 @@ def cubic(samples, cycles):
     signed = sign * ratio
     u = signed / (1 + 3 * signed)
     return 4 * u * (1 - 3 * u) ** 2 / amplitude**2, figures["hd3_db"], phase
+
+
+def magnitude_terms(target, base, columns, iterations=50):
+    """Real coefficients c for which |base + columns @ c| equals |target| at every point.
+
+    base and target are complex ratios, and each column holds how a coefficient moves base. The
+    points and coefficients are as many; the phases are left to fall where they do. Newton's method
+    runs on the logarithms of the magnitudes, from the least-squares fit of the complex values.
+    """
+    target = np.asarray(target, dtype=complex)
+    base = np.asarray(base, dtype=complex)
+    columns = np.asarray(columns, dtype=complex)
+    if target.ndim != 1 or base.shape != target.shape or columns.shape != (len(target), len(target)):
+        raise MeasureError("magnitude terms: needs a target, a base and a square matrix of columns")
+    if not (np.all(np.isfinite(target)) and np.all(np.isfinite(base)) and np.all(np.isfinite(columns))):
+        raise MeasureError("magnitude terms: holds nan or inf")
+    if np.any(target == 0) or np.any(base == 0):
+        raise MeasureError("magnitude terms: a point is zero")
+    goal = np.log(np.abs(target))
+    # start from the coefficients nearest to the target's complex values, each point by its relative error
+    weight = 1 / np.abs(target)
+    matrix = columns * weight[:, None]
+    residual = (target - base) * weight
+    try:
+        coefficients, *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                           np.concatenate([residual.real, residual.imag]), rcond=None)
+    except np.linalg.LinAlgError:
+        raise MeasureError("magnitude terms: the columns set no coefficients") from None
+    for _ in range(iterations):
+        value = base + columns @ coefficients
+        if np.any(value == 0):
+            break
+        error = goal - np.log(np.abs(value))
+        if np.max(np.abs(error)) < 1e-9:
+            return coefficients
+        slope = (np.conj(value)[:, None] * columns).real / np.abs(value)[:, None] ** 2
+        try:
+            coefficients = coefficients + np.linalg.solve(slope, error)
+        except np.linalg.LinAlgError:
+            break
+    raise MeasureError("magnitude terms: no coefficients give the target's magnitudes")
+
+
+def loop_gain(frequency, unity, pole, zero, doublet_zero, doublet_pole):
+    """T = (wu/s) (1 + s/wz)/(1 + s/wp) (1 + s/zd)/(1 + s/pd), all in Hz; a zero at inf is absent."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return (2 * np.pi * unity / s * (1 + s / (2 * np.pi * zero)) / (1 + s / (2 * np.pi * pole))
+            * (1 + s / (2 * np.pi * doublet_zero)) / (1 + s / (2 * np.pi * doublet_pole)))
+
+
+def fit_loop_gain(frequency, loop, start):
+    """The five frequencies of loop_gain that fit a loop gain best, from a start.
+
+    The fit runs Levenberg-Marquardt on the logarithm of the loop gain, so every point counts by
+    its relative error. Logarithmic frequencies keep the poles and the doublet's zero in the left
+    half-plane; the zero is fitted as its reciprocal, which may take either sign.
+    """
+    frequency, loop = _check(frequency, loop, "loop gain")
+    if len(frequency) < 6:
+        raise MeasureError("loop gain: fewer than 6 points")
+    if np.any(loop == 0):
+        raise MeasureError("loop gain: zero somewhere")
+    try:
+        start = [float(value) for value in start]
+    except (TypeError, ValueError):
+        raise MeasureError("loop gain: the start is not five numbers") from None
+    if len(start) != 5 or not all(value > 0 for i, value in enumerate(start) if i != 2) or start[2] == 0:
+        raise MeasureError("loop gain: the start needs five frequencies, all but the zero above 0 Hz")
+    scale = 2 * np.pi * frequency[-1]
+
+    def unpack(x):
+        return np.exp(x[0]), np.exp(x[1]), scale / x[2] if x[2] else math.inf, np.exp(x[3]), np.exp(x[4])
+
+    def residual(x):
+        error = np.log(loop_gain(frequency, *unpack(x)) / loop)
+        return np.concatenate([error.real, error.imag])
+
+    x = np.array([math.log(start[0]), math.log(start[1]), scale / start[2], math.log(start[3]),
+                  math.log(start[4])])
+    error = residual(x)
+    cost = error @ error
+    damping = 1e-3
+    for _ in range(500):
+        jacobian = np.empty((len(error), len(x)))
+        for k in range(len(x)):
+            probe = x.copy()
+            probe[k] += 1e-7
+            jacobian[:, k] = (residual(probe) - error) / 1e-7
+        normal = jacobian.T @ jacobian
+        if not np.all(np.isfinite(normal)):
+            raise MeasureError("loop gain: the fit ran out of range")
+        # a doublet whose pole and zero meet leaves a direction that the data do not set; the
+        # least-squares step leaves it where it is
+        shift = damping * (np.diag(np.diag(normal)) + 1e-12 * np.trace(normal) * np.eye(len(x)))
+        step, *_ = np.linalg.lstsq(normal + shift, -jacobian.T @ error, rcond=None)
+        trial = x + step
+        trial_error = residual(trial)
+        trial_cost = trial_error @ trial_error
+        if np.isfinite(trial_cost) and trial_cost <= cost:
+            converged = cost - trial_cost <= 1e-12 * cost or np.max(np.abs(step)) < 1e-10
+            x, error, cost = trial, trial_error, trial_cost
+            damping = max(damping / 3, 1e-12)
+            if converged:
+                return tuple(float(value) for value in unpack(x))
+        else:
+            damping *= 4
+            if damping > 1e12:
+                return tuple(float(value) for value in unpack(x))
+    raise MeasureError("loop gain: the fit did not converge")
+
+
+def common_mode_loop(frequency, response, low, high, start=None):
+    """The five frequencies of loop_gain (unity, pole, zero, doublet zero, doublet pole) whose
+    closed response g T/(1 + T) fits a response over low..high, g being its value at the lowest
+    frequency. A zero below 0 Hz lies in the right half-plane.
+
+    The fit is made on T = H/(g - H), so the doublet, which the closed response shows only divided
+    by 1 + T, weighs as much as the crossover. It starts from start, or else from the linear fit
+    of 1/T (wu + s wu/wz) = s (1 + s/wp) with a doublet at high/6 and high/20.
+    """
+    frequency, response = _check(frequency, response, "common-mode loop")
+    if abs(np.angle(response[0], deg=True)) > 1:
+        raise MeasureError(f"common-mode loop: the phase at {frequency[0]:g} Hz is "
+                           f"{np.angle(response[0], deg=True):.2f} degrees, not near 0")
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 6:
+        raise MeasureError(f"common-mode loop: fewer than 6 points from {low:g} to {high:g} Hz")
+    frequency = frequency[inside]
+    denominator = abs(response[0]) - response[inside]
+    if np.any(response[inside] == 0) or np.any(denominator == 0):
+        raise MeasureError("common-mode loop: the response is zero or at its low-frequency value somewhere")
+    loop = response[inside] / denominator
+    if start is None:
+        # s in units of 2 pi high, so that the columns are of like size
+        s = 1j * frequency / high
+        weight = 1 / np.abs(s)
+        for _ in range(2):
+            matrix = np.column_stack([1 / loop, s / loop, -s**2]) * weight[:, None]
+            target = s * weight
+            (unity, lead, lag), *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                                     np.concatenate([target.real, target.imag]), rcond=None)
+            weight = 1 / np.abs((unity + lead * s) / loop)
+        if unity <= 0 or lag <= 0:
+            raise MeasureError("common-mode loop: the response is not that of an integrator behind a pole")
+        start = (unity * high, high / lag, unity * high / lead if lead else math.inf, high / 6, high / 20)
+    return fit_loop_gain(frequency, loop, start)
 
 
 def dynamic_range(full_scale_vpp, noise_rms):

@@ -5,16 +5,24 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from measure import ArgumentParser, MeasureError, run
-from measure import fit
+from measure import agreement, fit
 from measure.noise import integrated_rms
+from measure.thd import distortion
 from measure.wrdata import read, sample
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "sahla_ota.va"
 IBIAS = 5e-6
 FULL_SCALE_VPP = 0.8
-ROUNDS = 6
+ROUNDS = 8
+
+# what signoff's .spiceinit sets; every run of the bench reads this copy instead, so a run by hand
+# gives the same figures (hsa changes how the kit's models are read)
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             "set ngbehavior=hsa"]
 
 # the transistor netlists that the model replaces, and what stands in for each
 STAND_INS = {
@@ -25,11 +33,35 @@ STAND_INS = {
 }
 
 # block bench figure, model parameter, and the tolerance of the tuning rounds
-TUNED = [("gain", "gain", 0.002), ("pole1", "pole1", 0.002), ("pole2", "pole2", 0.005),
-         ("slew", "slew_rate", 0.005), ("rout", "rout", 0.005), ("cm_bandwidth", "cm_bandwidth", 0.01)]
-HD3_TOLERANCE_DB = 0.05
+SCALED = [("gain", "gain", 0.002), ("pole1", "pole1", 0.002), ("slew", "slew_rate", 0.005),
+          ("rout", "rout", 0.005)]
 LIMIT_TOLERANCE = 1e-3
+
+# the common-mode loop: figures, model parameters, the band of its fit in units of its -3 dB
+# bandwidth, and the tolerance of its loop gain over that band
+CM_LOOP = ("cm_unity", "cm_pole", "cm_zero", "cm_doublet_zero", "cm_doublet_pole")
+CM_PARAMETERS = ("cm_bandwidth", "cm_pole", "cm_zero", "cm_doublet_zero", "cm_doublet_pole")
+CM_FIT = (0.01, 2)
+CM_TOLERANCE = 0.005
 NOISE_TOLERANCE = 0.02
+
+POLE2_TOLERANCE = 0.005
+
+# open-loop distortion at 0.2 V a side: tone, wrdata file and periods in the 64 samples from 140 us
+TONES = [(20e3, "ota_sine_20k.txt", 5), (100e3, "ota_sine_100k.txt", 25)]
+CUBICS = ("cubic", "cubic_first")
+CUBIC_PROBE = 0.01
+HD3_TOLERANCE = 0.01
+
+# closed-loop steps of benches/model/step.sp, and their settling bands
+STEPS = (1e-6, 6e-6)
+DM_BAND = 0.001
+CM_BAND = 0.01
+
+# ADC samples of the distortion benches
+PERIOD = 3.90625e-6
+START = 40e-6
+PHASE = 1.948e-6
 
 
 class BenchError(MeasureError):
@@ -50,6 +82,7 @@ class Runs:
         self.netlist = Path(netlist)
         self.osdi = self.directory / "sahla_ota.osdi"
         self.fit = self.directory / "ota_fit.spice"
+        self.init = self.directory / "spiceinit"
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
@@ -101,17 +134,21 @@ class Runs:
         return text
 
     def simulate(self, name, source, model, changes=()):
-        """Run one deck in a folder of its own and return the folder and the log."""
+        """Run one deck in a folder of its own, with the bench's own start-up file, and return the
+        folder and the log."""
         folder = self.directory / name
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
+        self.init.mkdir(parents=True, exist_ok=True)
+        (self.init / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
         deck = folder / "run.sp"
         deck.write_text(self.deck(source, model, changes))
         log = folder / "run.log"
         with open(log, "w") as file:
             result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=file,
-                                    stderr=subprocess.STDOUT)
+                                    stderr=subprocess.STDOUT,
+                                    env=dict(os.environ, SPICE_USERINIT_DIR=str(self.init)))
         text = log.read_text(errors="replace")
         errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
         if result.returncode != 0 or errors:
@@ -138,11 +175,9 @@ def complex_columns(path, real, imaginary):
     return frequency, re_part + 1j * im_part
 
 
-def block_figures(runs, name, model, reference=None):
-    """Open-loop figures of the OTA from the block benches, on the transistors or on the model.
-
-    The model's output resistance is read at the frequency where the transistors' was.
-    """
+def ac_figures(runs, name, model, reference=None):
+    """Open-loop small-signal figures of the OTA. The model's output resistance is read at the
+    frequency where the transistors' was."""
     figures = {}
     folder, log = runs.simulate(f"{name}_ac", "benches/model/ota_ac.sp", model)
     frequency, gain = complex_columns(folder / "ota_ac.txt", "gain_re", "gain_im")
@@ -162,22 +197,58 @@ def block_figures(runs, name, model, reference=None):
         figures["rout_frequency"] = reference["rout_frequency"]
         figures["rout"] = fit.resistance_at(z_frequency, impedance, reference["rout_frequency"])
     figures["cm_bandwidth"] = fit.bandwidth(cm_frequency, cm)
+    # the loop is fitted up to twice its bandwidth, below the vcm feedthrough that rises above
+    # 20 MHz; the model's fit starts from the transistors', so that both take the same branch
+    band = reference["cm_bandwidth"] if reference else figures["cm_bandwidth"]
+    start = [reference[name] for name in CM_LOOP] if reference else None
+    values = fit.common_mode_loop(cm_frequency, cm, band * CM_FIT[0], band * CM_FIT[1], start)
+    figures.update(zip(CM_LOOP, values))
     density = fit.referred(noise_frequency, output_noise, frequency, gain)
     figures["noise_white"], figures["noise_corner"] = fit.white_and_flicker(noise_frequency, density,
                                                                             10, 100e3)
     figures["ibias_v"] = echoed(log, "ibias_v")
+    return figures
 
+
+def dc_figures(runs, name, model):
     folder, _ = runs.simulate(f"{name}_dc", "benches/model/ota_dc.sp", model)
     _, plus, minus = read(folder / "ota_dc.txt", ["v-sweep", "plus", "minus"])
-    figures["high"] = float(max(plus.max(), minus.max()))
-    figures["low"] = float(min(plus.min(), minus.min()))
+    return {"high": float(max(plus.max(), minus.max())), "low": float(min(plus.min(), minus.min()))}
 
+
+def distortion_figures(runs, name, model):
+    """Open-loop third harmonics at 0.2 V a side, each a complex ratio to the fundamental."""
     folder, _ = runs.simulate(f"{name}_tran", "benches/model/ota_tran.sp", model)
-    time, vout = read(folder / "ota_sine.txt", ["time", "vout"])
-    _, samples = sample(time, vout, 140e-6, 3.90625e-6, 0, 64)
-    figures["cubic"], figures["hd3"], figures["hd3_phase"] = fit.cubic(samples, 5)
-    time, vout = read(folder / "ota_step.txt", ["time", "vout"])
-    figures["slew"] = fit.slew_rate(time, vout, 6e-6)
+    figures = {}
+    for frequency, path, cycles in TONES:
+        time, vout = read(folder / path, ["time", "vout"])
+        _, samples = sample(time, vout, 140e-6, PERIOD, 0, 64)
+        figures[f"hd3_{frequency / 1e3:g}k"] = fit.harmonic(samples, cycles, 3)
+        if frequency == TONES[0][0] and not model:
+            figures["cubic"], _, _ = fit.cubic(samples, cycles)
+    return figures
+
+
+def step_figures(runs, name, model):
+    """Closed-loop steps at gain 2: the slew rate at the OTA outputs, the 0.1 % settling of the
+    0.8 V differential step and the 1 % settling of the 20 mV vcm step at the IP outputs."""
+    folder, _ = runs.simulate(f"{name}_step", "benches/model/step.sp", model)
+    time, output, ota = read(folder / "step_dm.txt", ["time", "dm", "ota"])
+    slopes = []
+    for start, end in zip(STEPS, STEPS[1:] + (time[-1],)):
+        inside = time <= end
+        slopes.append(fit.slew_rate(time[inside], ota[inside], start))
+    cm_time, common = read(folder / "step_cm.txt", ["time", "cm"])
+    return {"slew": sum(slopes) / len(slopes),
+            "settling": agreement.settling_times(time, output, STEPS, DM_BAND),
+            "cm_settling": agreement.settling_times(cm_time, common, STEPS, CM_BAND)}
+
+
+def block_figures(runs, name, model, reference=None):
+    figures = ac_figures(runs, name, model, reference)
+    figures.update(dc_figures(runs, name, model))
+    figures.update(distortion_figures(runs, name, model))
+    figures.update(step_figures(runs, name, model))
     return figures
 
 
@@ -188,50 +259,140 @@ def starting_parameters(target, vdd):
         "pole2": target["pole2"],
         "slew_rate": target["slew"],
         "cubic": target["cubic"],
+        "cubic_first": 0.0,
         "headroom_high": vdd - target["high"],
         "headroom_low": target["low"],
         "rout": target["rout"],
         "cin": target["cin"],
-        "cm_bandwidth": target["cm_bandwidth"],
+        "cm_bandwidth": target["cm_unity"],
+        "cm_pole": target["cm_pole"],
+        "cm_zero": target["cm_zero"],
+        "cm_doublet_zero": target["cm_doublet_zero"],
+        "cm_doublet_pole": target["cm_doublet_pole"],
         "noise_white": target["noise_white"],
         "noise_corner": target["noise_corner"],
         "rbias": target["ibias_v"] / IBIAS,
     }
 
 
+def harmonics(figures):
+    return [figures[f"hd3_{frequency / 1e3:g}k"] for frequency, _, _ in TONES]
+
+
+def cubic_columns(runs, parameters, model):
+    """How much each cubic term moves the model's open-loop harmonics, per 1/V^2."""
+    columns = []
+    for term in CUBICS:
+        probed = dict(parameters, **{term: parameters[term] + CUBIC_PROBE})
+        runs.write_fit(probed)
+        moved = distortion_figures(runs, f"probe_{term}", True)
+        columns.append([(after - before) / CUBIC_PROBE
+                        for after, before in zip(harmonics(moved), harmonics(model))])
+    runs.write_fit(parameters)
+    return list(zip(*columns))
+
+
+def log_round(runs, round_number, target, model):
+    with open(runs.directory / "tuning.log", "a") as log:
+        log.write(f"round {round_number}\n")
+        for figure in sorted(set(target) & set(model)):
+            for suffix, mine, theirs in pairs(target[figure], model[figure]):
+                log.write(f"  {figure + suffix:18s} transistors {mine:12.5g}  model {theirs:12.5g}\n")
+
+
+def pairs(mine, theirs):
+    if isinstance(mine, complex):
+        return [("_db", 20 * math.log10(abs(mine)), 20 * math.log10(abs(theirs))),
+                ("_deg", math.degrees(math.atan2(mine.imag, mine.real)),
+                 math.degrees(math.atan2(theirs.imag, theirs.real)))]
+    if isinstance(mine, list):
+        return [(f"_{i}", a, b) for i, (a, b) in enumerate(zip(mine, theirs))]
+    return [("", mine, theirs)]
+
+
 def tune(runs, target, parameters):
-    """Rerun the block benches on the model until its figures equal the transistors'."""
+    """Rerun the block benches on the model until its figures equal the transistors'.
+
+    The two cubic terms are corrected together, so that the magnitudes of the harmonics at both
+    tones agree, with the sensitivities probed once in the first round.
+    """
+    columns = None
+    history = {}
     for round_number in range(1, ROUNDS + 1):
         runs.write_fit(parameters)
         model = block_figures(runs, f"model{round_number}", True, target)
-        with open(runs.directory / "tuning.log", "a") as log:
-            log.write(f"round {round_number}\n")
-            for figure in sorted(target):
-                log.write(f"  {figure:16s} transistors {target[figure]:12.5g}  model {model[figure]:12.5g}\n")
-        misses = [abs(target[figure] / model[figure] - 1) > tolerance for figure, _, tolerance in TUNED]
-        misses.append(abs(target["hd3"] - model["hd3"]) > HD3_TOLERANCE_DB)
+        log_round(runs, round_number, target, model)
+        if columns is None:
+            columns = cubic_columns(runs, parameters, model)
+        steps = fit.magnitude_terms(harmonics(target), harmonics(model), columns)
+        # how far the step would move each harmonic, against the transistors' harmonic
+        moved = [abs(sum(column * step for column, step in zip(row, steps)) / aim)
+                 for row, aim in zip(columns, harmonics(target))]
+
+        band = np.geomspace(target["cm_bandwidth"] * CM_FIT[0], target["cm_bandwidth"] * CM_FIT[1], 100)
+        wanted = fit.loop_gain(band, *(target[figure] for figure in CM_LOOP))
+        found = fit.loop_gain(band, *(model[figure] for figure in CM_LOOP))
+
+        misses = [abs(target[figure] / model[figure] - 1) > tolerance for figure, _, tolerance in SCALED]
+        misses.append(abs(1 / target["pole2"] - 1 / model["pole2"]) * target["unity"] > POLE2_TOLERANCE)
+        misses.append(np.max(np.abs(found / wanted - 1)) > CM_TOLERANCE)
+        misses.append(max(moved) > HD3_TOLERANCE)
         misses += [abs(target[limit] - model[limit]) > LIMIT_TOLERANCE for limit in ("high", "low")]
         if not any(misses):
             return model, round_number
-        for figure, parameter, _ in TUNED:
-            if figure == "pole2":
-                # the load's pole adds to the second pole's reciprocal, so correct that instead
-                inverse = 1 / parameters[parameter] + 1 / target[figure] - 1 / model[figure]
-                if inverse <= 0:
-                    raise BenchError("the load alone sets a pole below the transistors' second pole")
-                parameters[parameter] = 1 / inverse
-            else:
-                parameters[parameter] *= target[figure] / model[figure]
-        parameters["cubic"] *= 10 ** ((target["hd3"] - model["hd3"]) / 20)
+        for figure, parameter, _ in SCALED:
+            exponent = power(history, parameters[parameter], model[figure]) if figure == "slew" else 1
+            parameters[parameter] *= (target[figure] / model[figure]) ** (1 / exponent)
+        # the load's pole adds to the reciprocal of the model's own second pole, so correct that
+        inverse = 1 / parameters["pole2"] + 1 / target["pole2"] - 1 / model["pole2"]
+        if inverse <= 0:
+            raise BenchError("the load alone sets a pole below the transistors' second pole")
+        parameters["pole2"] = 1 / inverse
+        # the loads shape the model's common-mode loop too, so its parameters are fitted again to
+        # their own loop gain times what the model still lacks
+        present = [parameters[name] for name in CM_PARAMETERS]
+        aimed = fit.loop_gain(band, *present) * wanted / found
+        parameters.update(zip(CM_PARAMETERS, fit.fit_loop_gain(band, aimed, present)))
+        for term, step in zip(CUBICS, steps):
+            parameters[term] += step
         # the load pulls the clipped outputs in through the output resistance
         parameters["headroom_high"] -= target["high"] - model["high"]
         parameters["headroom_low"] += target["low"] - model["low"]
     raise BenchError(f"the model's block figures did not reach the transistors' in {ROUNDS} rounds")
 
 
+def power(history, parameter, value):
+    """Exponent of a figure against its parameter over the last two rounds, between 0.25 and 1.
+
+    The closed-loop slew rate follows the model's limit only in part, so a plain ratio would take
+    many rounds. history keeps the last round's parameter and figure.
+    """
+    last = history.get("last")
+    history["last"] = (parameter, value)
+    if last is None or abs(math.log(parameter / last[0])) < 1e-3:
+        return 1.0
+    return min(max(math.log(value / last[1]) / math.log(parameter / last[0]), 0.25), 1.0)
+
+
+def sampled_thd(runs, name, model, gain, frequency, count, cycles, amplitude_vpp):
+    """Distortion of the ADC samples of benches/model/thd_sweep.sp at a gain, tone and output amplitude."""
+    if abs(cycles / (count * PERIOD) - frequency) > 1e-6 * frequency:
+        raise BenchError(f"{count} samples of {cycles} periods are not {frequency:g} Hz")
+    stop = START + (count - 1) * PERIOD + PHASE + 0.5e-6
+    sensor = amplitude_vpp / (2 * gain)
+    parameters = f".param amplitude={sensor:.6g} frequency={frequency:.6g} gain8={int(gain == 8)}"
+    changes = [(".param amplitude=", parameters), (".tran ", f".tran 10n {stop:.6g} {START - 1e-6:.6g} 10n")]
+    folder, _ = runs.simulate(name, "benches/model/thd_sweep.sp", model, changes)
+    time, values = read(folder / "thd.txt", ["time", "sample"])
+    _, samples = sample(time, values, START, PERIOD, PHASE, count)
+    return dict(distortion(samples, cycles))
+
+
 def closed_loop(runs, name, model):
-    _, log = runs.simulate(f"{name}_closed_ac", "benches/ac.sp", model)
-    figures = {key: echoed(log, key) for key in ("bw_g8_khz", "gain_error_g8_pct", "gain_error_g2_pct")}
+    """Figures of the amplifier closed by the real feedback cells, switches, reservoir and ADC load."""
+    _, log = runs.simulate(f"{name}_closed_ac", "benches/model/closed_ac.sp", model)
+    figures = {key: echoed(log, key) for key in ("bw_g8_khz", "bw_g4_khz", "bw_g2_khz", "gain_error_g8_pct",
+                                                  "gain_error_g4_pct", "gain_error_g2_pct")}
     folder, _ = runs.simulate(f"{name}_closed_noise", "benches/noise.sp", model)
     frequency, input_noise, output_noise = read(folder / "noise.txt",
                                                 ["frequency", "inoise_spectrum", "onoise_spectrum"])
@@ -240,6 +401,8 @@ def closed_loop(runs, name, model):
     _, log = runs.simulate(f"{name}_loop", "benches/model/loop.sp", model)
     figures["phase_margin"] = echoed(log, "dm_phase_margin_deg")
     figures["crossover"] = echoed(log, "dm_crossover_hz")
+    thd = sampled_thd(runs, f"{name}_thd_100k", model, 8, 100e3, 64, 25, FULL_SCALE_VPP)
+    figures["thd_100k"] = thd["thd_db"]
     return figures
 
 
@@ -252,12 +415,23 @@ def fitted(runs, vdd):
     if 3 * parameters["cubic"] * span**2 >= 1:
         raise BenchError(f"a cubic term of {parameters['cubic']:.4g}/V^2 folds the output back "
                          "within its span")
+    if -3 * parameters["cubic_first"] * span**2 >= 1:
+        raise BenchError(f"a leak cubic term of {parameters['cubic_first']:.4g}/V^2 folds the first "
+                         "stage back within its span")
     # the noise is not tuned, so this shows that .noise sees both of the model's sources
     for figure in ("noise_white", "noise_corner"):
         if abs(model[figure] / target[figure] - 1) > NOISE_TOLERANCE:
             raise BenchError(f"the model's {figure} in .noise is {model[figure]:.4g}, "
                              f"not {target[figure]:.4g}")
     return target, parameters, model, rounds
+
+
+def decibels(ratio):
+    return 20 * math.log10(abs(ratio))
+
+
+def degrees(ratio):
+    return math.degrees(math.atan2(ratio.imag, ratio.real))
 
 
 def main(argv):
@@ -268,42 +442,77 @@ def main(argv):
     transistors = closed_loop(runs, "transistors", False)
     closed = closed_loop(runs, "model", True)
 
+    def error(key):
+        return agreement.relative_error_pct(closed[key], transistors[key])
+
     figures = [
         ("ota_gain_db", 20 * math.log10(target["gain"])),
         ("ota_pole1_khz", target["pole1"] / 1e3),
         ("ota_pole2_mhz", target["pole2"] / 1e6),
         ("ota_unity_mhz", target["unity"] / 1e6),
-        ("ota_slew_v_per_us", target["slew"] / 1e6),
-        ("ota_hd3_db", target["hd3"]),
-        ("ota_hd3_phase_deg", target["hd3_phase"]),
+        ("ota_hd3_db", decibels(target["hd3_20k"])),
+        ("ota_hd3_phase_deg", degrees(target["hd3_20k"])),
+        ("ota_hd3_100k_db", decibels(target["hd3_100k"])),
+        ("ota_hd3_100k_phase_deg", degrees(target["hd3_100k"])),
         ("ota_high_v", target["high"]),
         ("ota_low_mv", target["low"] * 1e3),
         ("ota_rout_kohm", target["rout"] / 1e3),
         ("ota_cin_ff", target["cin"] * 1e15),
         ("ota_cm_bandwidth_mhz", target["cm_bandwidth"] / 1e6),
+        ("ota_cm_unity_mhz", target["cm_unity"] / 1e6),
+        ("ota_cm_pole_mhz", target["cm_pole"] / 1e6),
+        ("ota_cm_zero_mhz", target["cm_zero"] / 1e6),
+        ("ota_cm_doublet_zero_mhz", target["cm_doublet_zero"] / 1e6),
+        ("ota_cm_doublet_pole_mhz", target["cm_doublet_pole"] / 1e6),
         ("ota_noise_white_nv", target["noise_white"] * 1e9),
         ("ota_noise_corner_khz", target["noise_corner"] / 1e3),
+        ("slew_g2_v_per_us", target["slew"] / 1e6),
         ("fit_gain_db", 20 * math.log10(parameters["gain"])),
         ("fit_pole1_khz", parameters["pole1"] / 1e3),
         ("fit_pole2_mhz", parameters["pole2"] / 1e6),
         ("fit_slew_v_per_us", parameters["slew_rate"] / 1e6),
         ("fit_cubic_per_v2", parameters["cubic"]),
+        ("fit_cubic_first_per_v2", parameters["cubic_first"]),
         ("fit_rout_kohm", parameters["rout"] / 1e3),
         ("fit_headroom_high_mv", parameters["headroom_high"] * 1e3),
         ("fit_headroom_low_mv", parameters["headroom_low"] * 1e3),
         ("fit_cm_bandwidth_mhz", parameters["cm_bandwidth"] / 1e6),
+        ("fit_cm_pole_mhz", parameters["cm_pole"] / 1e6),
+        ("fit_cm_zero_mhz", parameters["cm_zero"] / 1e6),
+        ("fit_cm_doublet_zero_mhz", parameters["cm_doublet_zero"] / 1e6),
+        ("fit_cm_doublet_pole_mhz", parameters["cm_doublet_pole"] / 1e6),
         ("fit_rounds", rounds),
-        ("model_ota_hd3_db", model["hd3"]),
+        ("model_ota_hd3_db", decibels(model["hd3_20k"])),
+        ("model_ota_hd3_phase_deg", degrees(model["hd3_20k"])),
+        ("model_ota_hd3_100k_db", decibels(model["hd3_100k"])),
+        ("model_ota_hd3_100k_phase_deg", degrees(model["hd3_100k"])),
+        ("model_slew_g2_v_per_us", model["slew"] / 1e6),
         ("model_ota_noise_white_nv", model["noise_white"] * 1e9),
         ("model_ota_noise_corner_khz", model["noise_corner"] / 1e3),
         ("bw_g8_khz_transistors", transistors["bw_g8_khz"]),
         ("bw_g8_khz_model", closed["bw_g8_khz"]),
-        ("bw_error_pct", 100 * (closed["bw_g8_khz"] - transistors["bw_g8_khz"]) / transistors["bw_g8_khz"]),
+        ("bw_error_pct", error("bw_g8_khz")),
+        ("bw_g4_khz_transistors", transistors["bw_g4_khz"]),
+        ("bw_g4_khz_model", closed["bw_g4_khz"]),
+        ("bw_g4_error_pct", error("bw_g4_khz")),
+        ("bw_g2_khz_transistors", transistors["bw_g2_khz"]),
+        ("bw_g2_khz_model", closed["bw_g2_khz"]),
+        ("bw_g2_error_pct", error("bw_g2_khz")),
         ("phase_margin_g2_transistors_deg", transistors["phase_margin"]),
         ("phase_margin_g2_model_deg", closed["phase_margin"]),
         ("crossover_g2_model_mhz", closed["crossover"] / 1e6),
         ("gain_error_g8_pct_model", closed["gain_error_g8_pct"]),
+        ("gain_error_g4_pct_model", closed["gain_error_g4_pct"]),
         ("gain_error_g2_pct_model", closed["gain_error_g2_pct"]),
+        ("settling_g2_us_transistors", max(target["settling"]) * 1e6),
+        ("settling_g2_us_model", max(model["settling"]) * 1e6),
+        ("settling_error_pct", agreement.worst_relative_pct(model["settling"], target["settling"])),
+        ("thd_100k_db_transistors", transistors["thd_100k"]),
+        ("thd_100k_db_model", closed["thd_100k"]),
+        ("thd_100k_error_db", agreement.difference_db(closed["thd_100k"], transistors["thd_100k"])),
+        ("cm_settling_us_transistors", max(target["cm_settling"]) * 1e6),
+        ("cm_settling_us_model", max(model["cm_settling"]) * 1e6),
+        ("cm_settling_error_pct", agreement.worst_relative_pct(model["cm_settling"], target["cm_settling"])),
         ("noise_uvrms_transistors", transistors["input_noise"] * 1e6),
         ("noise_uvrms_model", closed["input_noise"] * 1e6),
         ("output_noise_uvrms_model", closed["output_noise"] * 1e6),

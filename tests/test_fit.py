@@ -175,6 +175,138 @@ def test_cubic_no_fundamental():
         fit.cubic(np.zeros(64), 5)
 
 
+@pytest.mark.parametrize("k", [0.0155, -0.0155])
+def test_harmonic(k):
+    # the third harmonic of x - k x^3 is k X^2 / 4 over the compressed fundamental, opposite the
+    # fundamental's cube when k > 0
+    ratio = fit.harmonic(cubic_samples(k), 5, 3)
+    u = k * 0.4**2 / 4
+    assert abs(ratio) == pytest.approx(abs(u) / (1 - 3 * u), rel=1e-9)
+    assert ratio.real == pytest.approx(-abs(ratio) if k > 0 else abs(ratio), rel=1e-9)
+
+
+def test_harmonic_fails():
+    with pytest.raises(MeasureError, match="zero"):
+        fit.harmonic(np.zeros(64), 5, 3)
+    samples = cubic_samples(0.01)
+    samples[3] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        fit.harmonic(samples, 5, 3)
+
+
+TARGET_BASE = np.array([1e-3 * np.exp(3.1j), 0.8e-3 * np.exp(3.0j)])
+COLUMNS = np.array([[-0.043, -0.001 + 0.0064j], [-0.042, 0.0013j]])
+
+
+@pytest.mark.parametrize("coefficients", [[0.007, 0.1], [-0.007, 0.1], [0.014, -0.05]])
+def test_magnitude_terms_known(coefficients):
+    target = TARGET_BASE + COLUMNS @ np.array(coefficients)
+    assert fit.magnitude_terms(target, TARGET_BASE, COLUMNS) == pytest.approx(coefficients, rel=1e-6)
+
+
+def test_magnitude_terms_leave_the_phases():
+    wanted = TARGET_BASE + COLUMNS @ np.array([0.007, 0.1])
+    target = np.abs(wanted) * np.exp(1j * (np.angle(wanted) + [0.3, -0.2]))
+    result = fit.magnitude_terms(target, TARGET_BASE, COLUMNS)
+    assert np.abs(TARGET_BASE + COLUMNS @ result) == pytest.approx(np.abs(target), rel=1e-8)
+
+
+@pytest.mark.parametrize("spoil", ["nan", "zero", "singular", "not_square", "unreachable"])
+def test_magnitude_terms_fail(spoil):
+    target, base, columns = TARGET_BASE * 2, TARGET_BASE, COLUMNS
+    if spoil == "nan":
+        target = np.array([np.nan, 1e-3])
+    elif spoil == "zero":
+        target = np.array([0, 1e-3])
+    elif spoil == "singular":
+        columns = np.zeros((2, 2))
+    elif spoil == "not_square":
+        columns = np.ones((2, 3))
+    elif spoil == "unreachable":
+        # |1 + jc| never falls below 1
+        target, base, columns = np.array([0.5, 0.5]), np.array([1.0, 1.0]), np.array([[1j, 0], [0, 1j]])
+    with pytest.raises(MeasureError, match="magnitude terms"):
+        fit.magnitude_terms(target, base, columns)
+
+
+def loop_response(frequency, unity=3e6, pole=12e6, zero=-60e6, doublet_zero=1.4e6, doublet_pole=1.2e6,
+                  gain=1.0035):
+    s = 2j * np.pi * frequency
+    loop = (2 * np.pi * unity / s * (1 + s / (2 * np.pi * zero)) / (1 + s / (2 * np.pi * pole))
+            * (1 + s / (2 * np.pi * doublet_zero)) / (1 + s / (2 * np.pi * doublet_pole)))
+    return gain * loop / (1 + loop)
+
+
+@pytest.mark.parametrize("loop", [(3e6, 12e6, -60e6, 1.4e6, 1.2e6), (3e6, 12e6, 40e6, 2.3e6, 2.0e6),
+                                  (1.5e6, 8e6, -200e6, 0.5e6, 0.6e6), (4e6, 6e6, 9e6, 1.3e6, 1.1e6)])
+def test_common_mode_loop(loop):
+    result = fit.common_mode_loop(FREQUENCY, loop_response(FREQUENCY, *loop), 4e4, 8e6)
+    assert result == pytest.approx(loop, rel=1e-5)
+
+
+def test_common_mode_loop_from_a_start():
+    loop = (3.1e6, 13e6, -100e6, 2.3e6, 2.0e6)
+    start = (3e6, 12e6, -80e6, 2e6, 1.9e6)
+    result = fit.common_mode_loop(FREQUENCY, loop_response(FREQUENCY, *loop), 4e4, 8e6, start)
+    assert result == pytest.approx(loop, rel=1e-5)
+
+
+def test_common_mode_loop_without_zero():
+    result = fit.common_mode_loop(FREQUENCY, loop_response(FREQUENCY, zero=math.inf), 4e4, 8e6)
+    assert abs(result[2]) > 1e12
+    assert result[:2] + result[3:] == pytest.approx((3e6, 12e6, 1.4e6, 1.2e6), rel=1e-5)
+
+
+def test_common_mode_loop_fails():
+    with pytest.raises(MeasureError, match="near 0"):
+        fit.common_mode_loop(FREQUENCY[120:], loop_response(FREQUENCY[120:]), 1e7, 1e8)
+    with pytest.raises(MeasureError, match="fewer than 6"):
+        fit.common_mode_loop(FREQUENCY, loop_response(FREQUENCY), 1e5, 1.2e5)
+    # a loop of the wrong sign
+    with pytest.raises(MeasureError, match="integrator"):
+        fit.common_mode_loop(FREQUENCY, loop_response(FREQUENCY, unity=-3e6), 4e4, 8e6)
+    with pytest.raises(MeasureError, match="start"):
+        fit.common_mode_loop(FREQUENCY, loop_response(FREQUENCY), 4e4, 8e6, (3e6, 12e6, 1e8, -1e6, 1e6))
+    with pytest.raises(MeasureError):
+        fit.common_mode_loop(FREQUENCY, loop_response(FREQUENCY)[:-1], 4e4, 8e6)
+
+
+def test_loop_gain():
+    # an integrator alone at its unity-gain frequency, and a doublet that lifts the gain tenfold
+    assert abs(fit.loop_gain(3e6, 3e6, math.inf, math.inf, 1e6, 1e6)) == pytest.approx(1, rel=1e-12)
+    lifted = fit.loop_gain(1e9, 1e9, math.inf, math.inf, 1e3, 1e4)
+    assert abs(lifted) == pytest.approx(10, rel=1e-5)
+    assert np.angle(fit.loop_gain(3e6, 3e6, 3e6, math.inf, 1e6, 1e6), deg=True) == pytest.approx(-135)
+
+
+def test_fit_loop_gain():
+    loop = (3.1e6, 13e6, -100e6, 2.3e6, 2.0e6)
+    frequency = np.geomspace(4e4, 8e6, 100)
+    result = fit.fit_loop_gain(frequency, fit.loop_gain(frequency, *loop), (3e6, 12e6, 1e9, 2e6, 1.8e6))
+    assert result == pytest.approx(loop, rel=1e-6)
+
+
+@pytest.mark.parametrize("spoil", ["start_short", "start_pole", "start_text", "zero_loop", "nan", "few"])
+def test_fit_loop_gain_fails(spoil):
+    frequency = np.geomspace(4e4, 8e6, 100)
+    loop = fit.loop_gain(frequency, 3e6, 12e6, -60e6, 1.4e6, 1.2e6)
+    start = (3e6, 12e6, -60e6, 1.4e6, 1.2e6)
+    if spoil == "start_short":
+        start = start[:4]
+    elif spoil == "start_pole":
+        start = (3e6, -12e6, -60e6, 1.4e6, 1.2e6)
+    elif spoil == "start_text":
+        start = ("x", 12e6, -60e6, 1.4e6, 1.2e6)
+    elif spoil == "zero_loop":
+        loop[10] = 0
+    elif spoil == "nan":
+        loop[10] = np.nan
+    elif spoil == "few":
+        frequency, loop = frequency[:5], loop[:5]
+    with pytest.raises(MeasureError, match="loop gain"):
+        fit.fit_loop_gain(frequency, loop, start)
+
+
 def test_dynamic_range():
     # 0.8 Vpp is 0.283 V rms, ten thousand times the noise
     assert fit.dynamic_range(0.8, 0.4 / math.sqrt(2) * 1e-4) == pytest.approx(80, abs=1e-9)

@@ -1,11 +1,9 @@
-open-loop distortion and large-step slew of the OTA
+open-loop distortion of the OTA at 20 and 100 kHz
 .include $ROOT/spice/sahla_ota.spice
 .include $ROOT/benches/adc_load.spice
 
 * the loop is closed through the inductors at dc and open at the signal frequency; a resistive
-* servo, as in the ac bench, made the step fifteen times slower at ff_hot
-
-.param stepsize=0
+* servo, as in the ac bench, made the transient fifteen times slower at ff_hot
 
 xota vdd vss ibias vcm inp inn voutp voutn sahla_ota
 
@@ -25,8 +23,7 @@ lservop tapp inp 1e6
 lservon tapn inn 1e6
 cdrivep inp drivep 1u
 cdriven inn driven 1u
-vdrivep drivep stepped dc 0 ac 0.5 sin(0 0 20k)
-vstep stepped vss pwl(0 0 1u 0 1.002u {-stepsize} 6u {-stepsize} 6.002u {stepsize})
+vdrivep drivep vss dc 0 ac 0.5 sin(0 0 20k)
 edriven driven vss drivep vss -1
 
 vdd vdd vss {vdd}
@@ -57,14 +54,16 @@ tran 20n 390u 0 50n
 * even time steps, since ngspice repeats a time point where it cuts a step
 linearize v(voutp) v(voutn)
 let vout = v(voutp)-v(voutn)
-wrdata ota_sine.txt vout
+wrdata ota_sine_20k.txt vout
 
-* 0.3 V differential steps down at 1 us and up at 6 us, past full steering of the input pair
-alterparam stepsize=0.15
-reset
-tran 2n 12u 0 5n
+* 0.2 V a side at 100 kHz, 25 periods in the same window
+ac lin 1 100k 100k
+let gain = mag(v(voutp)-v(voutn))
+let amplitude = 0.2/gain
+alter @vdrivep[sin] = [ 0 $&amplitude 100k ]
+tran 20n 390u 0 20n
 linearize v(voutp) v(voutn)
 let vout = v(voutp)-v(voutn)
-wrdata ota_step.txt vout
+wrdata ota_sine_100k.txt vout
 .endc
 .end

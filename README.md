@@ -262,35 +262,84 @@ analysis, so the noise of the clocked circuit is an estimate from it.
 
 model/sahla_ota.va is a Verilog-A model of the OTA (sahla_core, sahla_stage2, sahla_cmsense and
 sahla_bias together), compiled by OpenVAF. It carries a transconductor with a tanh limit into the
-dominant pole (the limit current over the pole capacitance is the slew rate), a second pole, a
-cubic term, soft clipping of each output, an output resistance, the input capacitance, a
-common-mode loop that holds the outputs on vcm, and input-referred white and 1/f noise. In
-model/sahla.spice it is closed by the real sahla_feedback and sahla_switch cells and the ADC
-load, so its closed loop is set by the kit's resistors exactly as the transistors' is.
+dominant pole (the limit current over the pole capacitance is the slew rate), a cubic term in that
+pole's leak, a second pole, a cubic term at the output, soft clipping of each output, an output
+resistance, the input capacitance, a common-mode loop that holds the outputs on vcm, and
+input-referred white and 1/f noise. The common-mode loop is an integrator with a zero, behind a
+pole and a doublet (a pole and a zero near each other). In model/sahla.spice it is closed by the
+real sahla_feedback, sahla_switch and sahla_reservoir cells, and every bench adds the ADC load, so
+its closed loop is set by the kit's resistors and capacitors exactly as the transistors' is.
 
-The bench `model` (python3 -m model.bench, a command bench of signoff) fits it at each corner.
-It runs the block benches of benches/model on the transistors (open-loop ac with the real load,
-a dc sweep for the output limits, the open-loop HD3 run at 0.2 V per side and 20 kHz, a large
-step for the slew rate, .noise for the white level and the 1/f corner), starts the model from
-those figures, reruns the same benches on the model and corrects its parameters until each
-figure agrees (four rounds at every corner), and checks that .noise sees both noise sources.
-It then runs the closed-loop ac, noise and loop benches on both. measure/fit.py holds the
-fitting code. The figures below come from that bench in the last `signoff run
-signoff/sahla.toml`, with the extracted core on the transistor side.
+The transistors' open-loop third harmonic falls above the dominant pole: at 0.2 V per side it
+reads -51.2 dB at 4 kHz, -62.5 dB at 20 kHz and -71.6 dB at 100 kHz at tt (extracted core, a
+design run of benches/model/ota_tran.sp at more tones, not kept). Inside the Miller integrator the
+output stage's nonlinearity is divided by a local loop gain that rises above that pole. The
+model's cubic term in the leak of its dominant pole does the same, and its cubic term at the
+output sets what is left at high frequency.
 
-| figure, at gain 8 unless stated | tt | ss_cold | ff_hot |
+The bench `model` (python3 -m model.bench, a command bench of signoff) fits the model at each
+corner. It runs the block benches of benches/model on the transistors: open-loop ac with the real
+load (ota_ac.sp), a dc sweep for the output limits (ota_dc.sp), the open-loop third harmonic at
+0.2 V per side at 20 and 100 kHz (ota_tran.sp), .noise for the white level and the 1/f corner,
+and steps of the closed amplifier at gain 2 (step.sp). It starts the model from those figures,
+reruns the same benches on the model and corrects its parameters until each figure agrees (five
+rounds at every corner), and checks that .noise sees both noise sources. The two cubic terms are
+set together, so that the magnitude of the third harmonic agrees at both tones. The slew rate is
+set so that the 20 to 80 % slope of a 0.8 V differential step at the OTA outputs, at gain 2,
+agrees. The common-mode loop is fitted to the loop gain T = H/(g - H) that the response H from vcm
+to the output common mode implies (g is H at 1 kHz), from 0.01 to 2 times its -3 dB bandwidth, and
+the model's loop gain agrees within 0.5 % over that band. measure/fit.py holds the fitting code
+and measure/agreement.py the comparisons.
+
+The bench then compares the model with the transistors on figures that its fit does not set, with
+the amplifier closed by the real strings, switches, reservoir and ADC load: the closed-loop ac at
+gains 8, 4 and 2 (benches/model/closed_ac.sp; the gain-8 bandwidth is row model_bandwidth), the
+noise (benches/noise.sp), the loop at gain 2 (benches/model/loop.sp), the 0.1 % settling of the
+0.8 V differential step at the IP outputs and the 1 % settling of a 20 mV step on vcm
+(benches/model/step.sp, each step up and down, the worse error judged), and the THD of the ADC
+samples at gain 8, 100 kHz and 0.8 Vpp (benches/model/thd_sweep.sp). ngspice reads the settings of
+signoff's .spiceinit (num_threads=1, ng_nomodcheck, norefvalue, numdgt=10, ngbehavior=hsa) from a
+copy that the bench writes into its own folder, so a run by hand gives the same figures as a run
+under signoff.
+
+The figures below come from `signoff sim signoff/sahla.toml model` at each corner: the
+transistors are the extracted core with the other cells from their schematics, against the model
+fitted to them.
+
+| figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| bandwidth, transistors / model | 1047.3 / 1047.1 kHz | 935.4 / 935.1 kHz | 1135.0 / 1137.0 kHz |
-| input-referred noise, transistors / model | 12.08 / 12.09 uV | 11.88 / 11.90 uV | 12.62 / 12.62 uV |
-| phase margin at gain 2, transistors / model | 69.2 / 69.0 | 73.5 / 73.3 | 65.6 / 65.4 |
-| OTA open-loop HD3, transistors / model | -63.77 / -63.76 dB | -61.19 / -61.18 dB | -64.50 / -64.50 dB |
-| dynamic range on the model | 69.4 dB | 69.5 dB | 69.1 dB |
+| bandwidth at gain 8, transistors / model | 638.4 / 641.9 kHz | 537.7 / 541.0 kHz | 749.1 / 753.2 kHz |
+| bandwidth at gain 4, transistors / model | 819.0 / 823.2 kHz | 668.4 / 672.0 kHz | 1008.4 / 1013.3 kHz |
+| bandwidth at gain 2, transistors / model | 939.7 / 944.2 kHz | 749.3 / 752.8 kHz | 1203.8 / 1209.8 kHz |
+| input-referred noise at gain 8, transistors / model | 10.45 / 10.46 uV | 10.19 / 10.21 uV | 11.05 / 11.05 uV |
+| phase margin at gain 2, transistors / model | 78.9 / 78.5 | 82.5 / 82.0 | 75.4 / 75.0 |
+| OTA open-loop HD3 at 20 kHz, transistors / model | -62.53 / -62.53 dB | -60.27 / -60.27 dB | -62.94 / -62.94 dB |
+| its phase, transistors / model | 124.9 / 123.7 | 123.6 / 122.1 | 126.0 / 124.8 |
+| OTA open-loop HD3 at 100 kHz, transistors / model | -71.58 / -71.58 dB | -68.96 / -68.97 dB | -71.96 / -71.96 dB |
+| its phase, transistors / model | 173.6 / 154.8 | 164.9 / 151.6 | 177.8 / 156.4 |
+| slew rate at the OTA outputs, gain 2, transistors / model | 3.72 / 3.72 V/us | 3.32 / 3.31 V/us | 4.11 / 4.10 V/us |
+| 0.1 % settling, gain 2, 0.8 V step, transistors / model | 1.190 / 1.190 us | 1.506 / 1.505 us | 0.907 / 0.911 us |
+| row model_settling (within ±10 %) | +0.01 % | -0.07 % | +0.45 % |
+| THD at gain 8, 100 kHz, 0.8 Vpp, transistors / model | -78.86 / -79.45 dB | -57.65 / -57.29 dB | -81.38 / -82.11 dB |
+| row model_thd_100k (within ±2 dB) | -0.59 dB | +0.35 dB | -0.73 dB |
+| 1 % settling of a 20 mV vcm step, transistors / model | 0.231 / 0.233 us | 0.295 / 0.300 us | 0.302 / 0.312 us |
+| row model_cm_settling (within ±25 %) | +1.8 % | +1.6 % | +3.6 % |
+| dynamic range on the model | 70.6 dB | 70.7 dB | 70.2 dB |
 
-The gain-8 THD at 20 kHz and 0.8 Vpp reads -86.9 dB on the model at tt (model_sweeps in the last
-`make datasheet`), against -87.1 dB on the transistors (row thd).
-`make model-sweeps` runs THD against output amplitude (0.1 to 1.0 Vpp), frequency (1 to 100
-kHz) and gain on the model at tt into build/model/thd_sweep.csv, which takes about 16 minutes
-and is outside CI. The datasheet plots it.
+Two cubic terms meet the magnitude of the open-loop third harmonic at both tones but not its
+phase, which at 100 kHz lies 13 to 21 degrees from the transistors'; closed, the THD at 100 kHz
+differs by 0.73 dB at most. The 0.1 % settling of the step is mostly the reservoir's: 20 kOhm a
+side into 3 pF across the outputs and the 2 pF of each ADC side. The recovery from an overload is
+not compared.
+
+`make model-sweeps` runs THD against output amplitude (0.1 to 1.0 Vpp), frequency (1 to 100 kHz)
+and gain on the model at tt and ss_cold into build/model/thd_sweep_tt.csv and
+build/model/thd_sweep_ss_cold.csv, about 16 minutes a corner, outside CI. The datasheet plots gain
+2 and 8 at 20 kHz and gain 8 at 100 kHz at both corners. The whole sweep has not been run since
+the reservoir came in, and doc/datasheet_thd.png still holds the tt curves of the model before it.
+The shortened sweep (`python3 -m model.sweeps --short`: 20 and 100 kHz at 0.4 and 0.8 Vpp, written
+only into its run folder) ran once at tt and ss_cold from a scratch configuration and read, at gain
+8 and 0.8 Vpp, -85.9 dB at 20 kHz and -79.4 dB at 100 kHz at tt, and -70.1 and -57.3 dB at ss_cold.
 
 ## Layout
 
@@ -346,7 +395,7 @@ make flow          # the logic through the stock OpenROAD flow, printing its fou
 make sim           # the whole-circuit function bench at tt, printing its figures
 make check         # pytest, then signoff run on every configuration in signoff/
 make crossings     # every row at the four crossings, into doc/crossings.rst (outside CI)
-make model-sweeps  # THD against amplitude, frequency and gain on the model at tt (outside CI)
+make model-sweeps  # THD against amplitude, frequency and gain on the model at tt and ss_cold (outside CI)
 make datasheet     # the datasheet's table and curves from sign-off runs (outside CI)
 ```
 
@@ -375,7 +424,7 @@ curves.
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells, one block a file: sahla_core, sahla_stage2, sahla_bias, sahla_cmsense, sahla_feedback, sahla_switch |
+| xschem/ | leaf cells, one block a file: sahla_core, sahla_stage2, sahla_bias, sahla_cmsense, sahla_reservoir, sahla_feedback, sahla_switch |
 | spice/ | sahla_amp (the blocks with each probe pair brought out) and sahla (the product, which joins the pairs) |
 | benches/ | ngspice decks, one per bench, the ADC load (adc_load.spice), the model's block decks (benches/model/) and the logic's Icarus benches |
 | measure/ | measurement code used as the benches' post scripts |
