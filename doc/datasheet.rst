@@ -173,38 +173,37 @@ Differential step response at gain 2 (bench step, ADC switch closed).
 
 .. image:: datasheet_thd.png
 
-THD of the ADC's samples against the differential output amplitude on the model at tt (bench
-model_sweeps, ``make model-sweeps``), at 20 kHz for both gains and at 100 kHz for gain 8. At
-gain 8, 20 kHz and 0.8 Vpp the model reads -86.9 dB, against -87.1 dB on the transistors in row thd. Below
-about -100 dB the points do not fall steadily with the amplitude, and the cause was not
-analysed.
+THD of the ADC's samples against the differential output amplitude on the model at tt and
+ss_cold (bench model_sweeps, ``make model-sweeps``), at 20 kHz for gains 2 and 8 and at 100 kHz
+for gain 8.
 
 Model
 -----
 
 A Verilog-A model of the OTA (model/sahla_ota.va, compiled by OpenVAF) stands in for sahla_core,
 sahla_stage2, sahla_cmsense and sahla_bias, and is closed by the real feedback cells, tap
-switches and ADC load. It carries the open-loop gain, two poles, the slew rate, a cubic term, the
-output limits with a soft knee, the output resistance, the input capacitance, the common-mode
-loop, and white and 1/f input noise. Its parameters come from transistor block benches at the
-same corner and are corrected until the model's own block figures agree with them. The bench
-``model`` of signoff/sahla.toml does this at every corner and compares the closed loops.
+switches, reservoir and ADC load. It carries the open-loop gain, two poles, the slew rate, a cubic
+term in the dominant pole's leak and one at the output, the output limits with a soft knee, the
+output resistance, the input capacitance, a common-mode loop with its pole, zero and doublet, and
+white and 1/f input noise. Its parameters come from transistor block benches at the same corner
+and are corrected until the model's own block figures agree with them. The bench ``model`` of
+signoff/sahla.toml does this at every corner and then compares the closed amplifier on figures
+that the fit does not set.
 
 =================================================  ====================  ====================  ====================
-figure                                             tt                    ss_cold               ff_hot
+figure, transistors / model                        tt                    ss_cold               ff_hot
 =================================================  ====================  ====================  ====================
-gain-8 bandwidth, transistors / model (kHz)        1047.3 / 1047.1       935.4 / 935.1         1135.0 / 1137.0
-input-referred noise, transistors / model (uV)     12.08 / 12.09         11.88 / 11.90         12.62 / 12.62
-phase margin at gain 2, transistors / model (deg)  69.2 / 69.0           73.5 / 73.3           65.6 / 65.4
-OTA open-loop gain (dB)                            61.9                  62.1                  60.8
-OTA poles (kHz, MHz)                               7.16, 14.01           6.45, 18.32           8.50, 11.52
-OTA slew rate (V/us)                               5.74                  5.05                  6.44
-OTA white noise (nV/rtHz) and 1/f corner (kHz)     15.0, 21.2            13.9, 23.4            17.0, 18.5
+gain-8 bandwidth (kHz)                             638.4 / 641.9         537.7 / 541.0         749.1 / 753.2
+gain-4 bandwidth (kHz)                             819.0 / 823.2         668.4 / 672.0         1008.4 / 1013.3
+input-referred noise, 100 Hz to 100 kHz (uV)       10.45 / 10.46         10.19 / 10.21         11.05 / 11.05
+phase margin at gain 2 (deg)                       78.9 / 78.5           82.5 / 82.0           75.4 / 75.0
+0.1 % settling, gain 2, 0.8 V step (us)            1.190 / 1.190         1.506 / 1.505         0.907 / 0.911
+THD, gain 8, 100 kHz, 0.8 Vpp (dB)                 -78.86 / -79.45       -57.65 / -57.29       -81.38 / -82.11
+1 % settling, 20 mV step on vcm (us)               0.231 / 0.233         0.295 / 0.300         0.302 / 0.312
 =================================================  ====================  ====================  ====================
 
-The OTA figures are the transistors' from the block benches with the real load. The figures
-come from the ``model`` bench of the last ``signoff run signoff/sahla.toml``, with the extracted
-core on the transistor side.
+The figures come from ``signoff sim signoff/sahla.toml model`` at each corner, with the extracted
+core on the transistor side. The README gives the fitted block figures.
 
 Layout
 ------

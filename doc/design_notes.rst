@@ -282,6 +282,17 @@ sensor leg and by the loop gain, and centring cannot narrow
 it. A sensor of 1.2 kOhm instead of 1 kOhm moves gain 8 by a further -1.0 %, gain 4 by -0.56 %
 and gain 2 by -0.33 % (by hand from the ratios).
 
+Planted Miller fault no longer caught
+-------------------------------------
+
+The planted fault of the model row model_phase_margin drew the Miller capacitors at a quarter of
+their value. With the reservoir between the OTA and the ADC's capacitors the OTA's own load is
+lighter, and the quartered capacitors left 63.9, 67.7 and 60.8 degrees on the model at tt,
+ss_cold and ff_hot (64.5, 68.4 and 61.1 degrees on the transistors), so the row no longer failed.
+The design tolerates that slip now. The fault is now the capacitors entered with W = 4.4 um for
+44 um, a tenth of their value, which leaves the model 49.5 degrees at tt and 46.7 at ff_hot
+(``signoff sim signoff/sahla.toml model`` on a patched copy), and the row fails.
+
 Drawing the core
 ----------------
 
@@ -429,10 +440,6 @@ bench from a scratch configuration, extracted core, not kept):
   doublet's pole and zero nearly met. Its step is now a damped least-squares solution.
 - The model bench's test read the title of benches/ac.sp, which the gain-4 change altered. The
   bench runs its own closed-loop deck (benches/model/closed_ac.sp) at gains 8, 4 and 2.
-- With the Miller capacitors at a quarter (the planted fault miller_cap_quarter, in a copy of the
-  sign-off netlist), the model's margin at gain 2 reads 63.9, 67.7 and 60.8 degrees at tt, ss_cold
-  and ff_hot (transistors 64.5, 68.4 and 61.1), so row model_phase_margin (50 degrees or more) no
-  longer fails under that fault since the reservoir came in. The fault entry is unchanged.
 
 Gain-control logic
 ------------------

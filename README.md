@@ -378,8 +378,8 @@ Each is a patch applied to a copy of the project by signoff, and each must fail 
 | wells_to_vdd | the mirror wells tied to vdd instead of the diode node, in the schematic and in the drawing | sahla.toml | output_cm: 525 to 649 mV off |
 | clamp_open | the start-up clamp's gates left on vss | sahla.toml | startup: 40 us at ss_cold |
 | dummy_well_on_nw | the dummy diode's wells drawn on the well line of the other mirror wells | sahla_core.toml | lvs: the dummy's wells and drain join nd |
-| miller_cap_quarter | the Miller capacitors drawn at the sense capacitors' 22 x 22 um, a quarter of their value | sahla.toml | model_phase_margin: 37.0 degrees at ff_hot |
-| pulse_filter_dropped | the gain pin's third synchroniser stage taken without the agreement of the second | sahla.toml | logic_bench: 20375 failures |
+| miller_cap_tenth | the Miller capacitors entered with W = 4.4 um for 44 um, a tenth of their value | sahla.toml | model_phase_margin: 46.7 degrees at ff_hot |
+| pulse_filter_dropped | the gain pin's third synchroniser stage taken without the agreement of the second | sahla.toml | logic_bench: 74185 failures |
 
 ## Use
 
