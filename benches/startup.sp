@@ -33,13 +33,13 @@ rsel4 sel4 0 1k
 xadcp voutp samplep vref vdig 0 0 vdig vdig 0 adc_side
 xadcn voutn samplen vref vdig 0 0 vdig vdig 0 adc_side
 
-* output hold, released at the end of the ramp
+* hold of the OTA outputs, ahead of the reservoir's 20 kOhm, released at the end of the ramp
 vhold holdgate 0 pwl(0 {vdig*held} 10u {vdig*held} 10.01u 0)
 rhold holdgate hold 1k
 * the second stage sources well over 0.5 mA into a held output, so the switch is wide
-xholdp voutp hold 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
+xholdp xdut.xamp.outp hold 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.029 nrs=0.029
-xholdn voutn hold 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
+xholdn xdut.xamp.outn hold 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
 + ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.029 nrs=0.029
 
 .control
@@ -52,13 +52,13 @@ save voutp voutn
 tran 20n 50u 0 20n
 wrdata g2_rest.txt v(voutp) v(voutn)
 
-* gain 2, outputs held at vss through the ramp
+* gain 2, OTA outputs held at vss through the ramp
 alterparam held=1
 reset
 tran 20n 50u 0 20n
 wrdata g2_held.txt v(voutp) v(voutn)
 
-* gain 8, outputs held
+* gain 8, OTA outputs held
 alterparam gain8=1
 reset
 tran 20n 50u 0 20n

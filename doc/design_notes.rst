@@ -293,6 +293,16 @@ The design tolerates that slip now. The fault is now the capacitors entered with
 44 um, a tenth of their value, which leaves the model 49.5 degrees at tt and 46.7 at ff_hot
 (``signoff sim signoff/sahla.toml model`` on a patched copy), and the row fails.
 
+Start-up hold behind the reservoir
+----------------------------------
+
+The start-up bench held the IP's outputs at vss through the ramp to put the OTA in its second
+stable state. Once the reservoir's 20 kOhm stood between those pins and the OTA outputs, the
+hold no longer pulled the OTA outputs down, every run started cleanly, and the planted fault
+clamp_open (the clamp's gates on vss) was not caught: 0.69 us at ss_cold. The bench now holds the
+OTA outputs themselves (xdut.xamp.outp and outn), and with the clamp open the outputs stay
+latched near vss at ss_cold (40 us, the end of the run).
+
 Drawing the core
 ----------------
 
