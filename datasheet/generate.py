@@ -196,7 +196,10 @@ def noise_figure(runs, output):
     for corner in CORNERS:
         frequency, density = read(run_file(runs, "noise", corner, "noise.txt"),
                                   ["frequency", "inoise_spectrum"])
-        axis.loglog(frequency, density * 1e9, color=SHADES[corner], label=corner, linewidth=1)
+        # above the closed-loop bandwidth the input-referred density only mirrors the falling gain
+        inside = frequency <= 200e3
+        axis.loglog(frequency[inside], density[inside] * 1e9, color=SHADES[corner], label=corner,
+                    linewidth=1)
     axis.yaxis.set_major_formatter("{x:g}")
     axis.yaxis.set_minor_formatter("{x:g}")
     axis.legend(fontsize=8)

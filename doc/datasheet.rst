@@ -115,16 +115,22 @@ or the least and greatest sample where the row holds every sample. "extracted" m
 amplifier with the drawn sahla_core extracted (capacitance only) and the other cells from their
 schematics, and "model" means the Verilog-A model closed by the real feedback cells and ADC load.
 The noise is from .noise with the ADC switch held closed. ngspice has no periodic noise analysis,
-so the noise of the clocked circuit is an estimate from it. The figures of the subsections below
+so the noise of the clocked circuit is an estimate from it. The in-band row covers 100 Hz to
+100 kHz, the band of the specification. The sampled row covers the whole output noise from
+100 Hz to 100 MHz over the gain of 8, which the ADC folds into its first Nyquist band at
+256 kS/s; the kT/C noise of the ADC's own sampling capacitors is the ADC's and is not included.
+The dynamic range is given both ways: in the specification's band on the model (row
+dynamic_range, bench model), and as the ADC samples it, a full-scale sine of 0.8 Vpp at the
+output against the sampled noise of the transistors (row sampled_noise, bench noise). The figures of the subsections below
 come from the same run and are extracted figures.
 
 Overload recovery
 ~~~~~~~~~~~~~~~~~
 
 At gain 8 the sensor is held at twice full scale (0.1 V) of each sign for 10 us and then
-released (benches/overload.sp, ADC switch closed). The differential output clips at 0.790 to
-0.794 V, the output common mode moves by 4.7 mV or less, and the output is back within 1 % of
-full scale after 0.68 to 0.82 us, well inside one conversion (row overload_recovery).
+released (benches/overload.sp, ADC switch closed). The differential output clips at 0.793 to
+0.803 V, the output common mode moves by 8.1 mV or less, and the output is back within 1 % of
+full scale after 0.87 to 1.25 us, well inside one conversion (row overload_recovery).
 
 Sensor common-mode range
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -139,19 +145,21 @@ Supply rejection
 
 Ripple on vdd at 10 kHz reaches the differential output only through asymmetry, so the
 differential rejection is given over 20 mismatch samples (row psrr_mismatch). At the nominal
-netlist it reads 115 to 117 dB, set only by the asymmetry of the extracted core. The common-mode
+netlist it reads 121 to 123 dB, set only by the asymmetry of the extracted core. The common-mode
 output follows the ripple with the attenuation of row psrr_common_mode (benches/psrr.sp).
 
 Gain change
 ~~~~~~~~~~~
 
-With the logic driving sel2 and sel8 through d_cosim (Icarus) and the kit's cells, the output
-settles to 0.1 % of full scale 2.20 to 2.35 us after the gain pin changes, while ready rises after
-5.44 us (both taps are on together for 0.488 us). Row gain_change_settling gives the margin, and
-row gain_change_overshoot the excursion past the final value with the sensor at gain 8's full scale
-(benches/gainchange.sp, sensor at 50 mV, ADC switch closed). In the whole-circuit function bench
-the ADC keeps converting through the change, and every sample tracked while ready is high is
-within the error of row function.
+With the logic driving sel2, sel4 and sel8 through d_cosim (Icarus) and the kit's cells, the
+gain changes from 2 to 4, from 4 to 8 (both pin bits at once) and from 8 to 2. The output settles
+to 0.1 % of full scale 2.30 to 2.72 us after the gain pin changes, at worst over the three
+changes, while ready rises after 5.45 us (two taps are on together for 0.488 us). Row
+gain_change_settling gives the margin, and row gain_change_overshoot the excursion past the final
+value with the sensor at gain 8's full scale (benches/gainchange.sp, sensor at 50 mV, ADC switch
+closed). The reservoir filters the switching transient, so the excursion is 0.004 % of full scale
+or less. In the whole-circuit function bench the ADC keeps converting through all three changes,
+and every sample tracked while ready is high is within the error of row function.
 
 Typical curves
 --------------
@@ -161,7 +169,7 @@ signoff/sahla.toml BENCH`` runs at the three corners, with the extracted core.
 
 .. image:: datasheet_response.png
 
-Closed-loop response at both gains (bench ac).
+Closed-loop response at the three gains, at the IP's outputs behind the reservoir (bench ac).
 
 .. image:: datasheet_noise.png
 

@@ -57,9 +57,9 @@ it was reviewed.
      - serious
      - A start-up clamp in sahla_stage2 pulls both first-stage outputs down while cms is below
        0.37 V at tt (0.42 V at ss_cold, 0.30 V at ff_hot).
-     - Row startup (four runs: gain 2 and 8, from rest and with the outputs held at vss through
-       the ramp): 1.61 us at ss_cold. Fault clamp_open, which leaves the outputs latched near vss
-       at ss_cold, fails that row (40 us).
+     - Row startup (four runs: gain 2 and 8, from rest and with the OTA outputs held at vss
+       through the ramp): 1.67 us at ss_cold. Fault clamp_open, which leaves the outputs latched
+       near vss at ss_cold, fails that row (40 us).
    * - 5
      - tt, 20 mismatch samples: an lvt mirror small enough for the diode-node pole leaves 12 mV of
        output common-mode error at 3 sigma from the mirror alone.

@@ -148,54 +148,71 @@ from their schematics. The source column says so as "extracted core". Mismatch r
 seeded samples at tt and give the worst end of mean ± 3 sigma. Rows from
 tap_switch_resistance_low down are the project's own. The run ends in SIGNOFF PASS. The pending
 list (signoff/pending) holds only parts not built yet, under keys of the project's own: the
-sampled-noise row and the model's wider comparison (review cases 19 and 20), the layout of the
-other cells and of the whole IP, the third gain and the chopped input stage.
+layout of the other cells and of the whole IP, and the chopped input stage.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| gain_error_g2 | within ±2 % | -0.28 % | -0.18 % | -0.44 % | extracted core |
-| gain_error_g8 | within ±2 % | -0.75 % | -0.47 % | -1.18 % | extracted core |
-| gain_error_g2_mismatch | within ±2 % (3 sigma) | -0.54 % | | | extracted core |
-| gain_error_g8_mismatch | within ±2 % (3 sigma) | -1.07 % | | | extracted core |
-| thd (gain 8, 20 kHz, 0.8 Vpp) | -60 dB or less | -87.1 dB | -71.1 dB | -88.9 dB | extracted core |
-| bandwidth_g8 | 400 kHz or more | 1047 kHz | 935 kHz | 1135 kHz | extracted core |
-| noise_g8 (100 Hz to 100 kHz) | 25 uVrms or less | 12.1 uV | 11.9 uV | 12.6 uV | extracted core |
+| gain_error_g2 | within ±2 % | +0.06 % | +0.27 % | -0.25 % | extracted core |
+| gain_error_g8 | within ±2 % | +0.14 % | +0.74 % | -0.75 % | extracted core |
+| gain_error_g2_mismatch | within ±2 % (3 sigma) | -0.06 to +0.18 % | | | extracted core |
+| gain_error_g8_mismatch | within ±2 % (3 sigma) | -0.20 to +0.43 % | | | extracted core |
+| thd (gain 8, 20 kHz, 0.8 Vpp) | -60 dB or less | -85.5 dB | -70.5 dB | -86.5 dB | extracted core |
+| bandwidth_g8 | 400 kHz or more | 638 kHz | 538 kHz | 749 kHz | extracted core |
+| noise_g8 (100 Hz to 100 kHz) | 25 uVrms or less | 10.4 uV | 10.2 uV | 11.0 uV | extracted core |
 | output_cm | within ±15 mV | -2.26 mV | -2.41 mV | -1.76 mV | extracted core |
-| output_cm_mismatch | within ±15 mV (3 sigma) | -9.4 mV | | | extracted core |
+| output_cm_mismatch | within ±15 mV (3 sigma) | -9.4 to +4.9 mV | | | extracted core |
 | junction_current (70 C) | 1 % or less | 0.023 % | 0.038 % | 0.012 % | extracted core |
 | supply_current | 300 uA or less | 128.5 uA | | | extracted core |
-| dm_phase_margin (gain 2) | 50 degrees or more | 69.2 | 73.5 | 65.6 | extracted core |
-| cm_phase_margin | 50 degrees or more | 68.6 | 72.8 | 64.5 | extracted core |
-| dm_step_ringing | 2 % or less | 0.048 % | 0.012 % | 0.136 % | extracted core |
-| cm_step_ringing | 2 % or less | 0.024 % | 0.091 % | 0.005 % | extracted core |
-| startup | 20 us or less | 1.36 us | 1.61 us | 1.07 us | extracted core |
-| function_typical, function | 1 % or less | 0.34 % | 0.22 % | 0.54 % | extracted core |
+| dm_phase_margin (gain 2) | 50 degrees or more | 78.9 | 82.5 | 75.4 | extracted core |
+| cm_phase_margin | 50 degrees or more | 72.5 | 77.4 | 67.8 | extracted core |
+| dm_step_ringing | 2 % or less | 0 % | 0 % | 0 % | extracted core |
+| cm_step_ringing | 2 % or less | 0.021 % | 0.084 % | 0.004 % | extracted core |
+| startup | 20 us or less | 1.41 us | 1.67 us | 1.12 us | extracted core |
+| function_typical, function | 1 % or less | 0.06 % | 0.33 % | 0.34 % | extracted core |
 | offset_sigma (stretch) | 2 mV or less | 1.16 mV | | | extracted core |
-| dynamic_range (stretch) | 65 dB or more | 69.4 dB | 69.5 dB | 69.1 dB | model |
-| model_bandwidth | within ±15 % | -0.01 % | -0.02 % | +0.18 % | model against extracted core |
+| dynamic_range (stretch) | 65 dB or more | 70.6 dB | 70.7 dB | 70.2 dB | model |
+| model_bandwidth | within ±15 % | +0.55 % | +0.61 % | +0.55 % | model against extracted core |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL in Icarus |
-| flow_setup_slack, flow_hold_slack | 0 ns or more | 1.303, 0.107 ns | | | routed layout, slow and fast libraries |
+| flow_setup_slack, flow_hold_slack | 0 ns or more | 1.147, 0.109 ns | | | routed layout, slow and fast libraries |
 | flow_drc, flow_antenna | 0 | 0, 0 | | | routed layout |
 | tap_switch_resistance_low (sensor at 0.50 V) | 2 kOhm or less | 0.31 kOhm | 0.49 kOhm | 0.27 kOhm | schematic (switch bench) |
-| tap_switch_resistance_high (sensor at 0.75 V) | 2 kOhm or less | 0.42 kOhm | 1.30 kOhm | 0.31 kOhm | schematic (switch bench) |
-| ota_open_loop_hd3 (0.2 V per side) | -50 dB or less | -63.8 dB | -61.2 dB | -64.5 dB | extracted core |
-| cm_step_overshoot (20 mV on vcm) | 10 % or less | 0.98 % | 0.09 % | 2.79 % | extracted core |
-| cm_step_settling (to 1 %) | 1 us or less | 0.12 us | 0.15 us | 0.22 us | extracted core |
-| cm_phase_margin_well (kit's n-well diode on nd) | 50 degrees or more | 66.5 | 70.5 | 62.7 | extracted core |
-| cm_loop_gain_low (signed, 10 Hz, sensor at 0.50 V) | 10 or more | +56.0 | +60.4 | +130.8 | extracted core |
-| cm_loop_gain_high (signed, 10 Hz, sensor at 0.75 V) | 10 or more | +2210 | +2734 | +1694 | extracted core |
-| cm_loop_gain_magnitude_low, _high | 10 or more | 56.0, 2210 | 60.4, 2734 | 130.8, 1694 | extracted core |
-| sensor_cm_low_output_cm (0.50 V) | within ±15 mV | 0.67 mV | 0.47 mV | -0.47 mV | extracted core |
-| sensor_cm_high_output_cm (0.75 V) | within ±15 mV | -2.47 mV | -2.68 mV | -1.88 mV | extracted core |
-| sensor_cm_low_gain_error_g2, _g8 | within ±2 % | -0.27, -0.72 % | -0.17, -0.43 % | -0.43, -1.16 % | extracted core |
-| sensor_cm_high_gain_error_g2, _g8 | within ±2 % | -0.29, -0.79 % | -0.21, -0.57 % | -0.45, -1.22 % | extracted core |
-| model_phase_margin (the model at gain 2) | 50 degrees or more | 69.0 | 73.3 | 65.4 | model |
-| gain_change_settling (margin before ready) | 0 us or more | 3.17 us | 3.08 us | 3.23 us | extracted core |
-| gain_change_overshoot | 1 % or less | 0.53 % | 0.27 % | 0.87 % | extracted core |
-| gain_change_gain_error_g8, _g2 | within ±2 % | -0.76, -0.28 % | -0.49, -0.18 % | -1.20, -0.44 % | extracted core |
-| overload_recovery | 3.9 us or less | 0.73 us | 0.82 us | 0.68 us | extracted core |
+| tap_switch_resistance_high (sensor at 0.75 V) | 2 kOhm or less | 0.42 kOhm | 1.31 kOhm | 0.31 kOhm | schematic (switch bench) |
+| ota_open_loop_hd3 (0.2 V per side) | -50 dB or less | -62.5 dB | -60.3 dB | -62.9 dB | extracted core |
+| gain_error_g4 | within ±2 % | +0.09 % | +0.42 % | -0.42 % | extracted core |
+| gain_error_g4_mismatch | within ±2 % (3 sigma) | -0.10 to +0.26 % | | | extracted core |
+| bandwidth_g4 | 400 kHz or more | 819 kHz | 668 kHz | 1008 kHz | extracted core |
+| thd_g4 (gain 4, 20 kHz, 0.8 Vpp) | -60 dB or less | -89.7 dB | -71.0 dB | -90.8 dB | extracted core |
+| dm_phase_margin_g4 | 50 degrees or more | 85.0 | 88.0 | 81.7 | extracted core |
+| gain_change_gain_error_g4 | within ±2 % | +0.08 % | +0.42 % | -0.42 % | extracted core |
+| sampled_noise (100 Hz to 100 MHz over 8) | 30 uVrms or less | 24.5 uV | 22.3 uV | 27.7 uV | extracted core |
+| cm_step_overshoot (20 mV on vcm) | 10 % or less | 0.44 % | 0 % | 1.53 % | extracted core |
+| cm_step_settling (to 1 %) | 1 us or less | 0.23 us | 0.29 us | 0.30 us | extracted core |
+| cm_phase_margin_well (kit's n-well diode on nd) | 50 degrees or more | 70.5 | 75.1 | 66.0 | extracted core |
+| cm_loop_gain_low (signed, 10 Hz, sensor at 0.50 V) | 10 or more | +55.7 | +60.3 | +127.9 | extracted core |
+| cm_loop_gain_high (signed, 10 Hz, sensor at 0.75 V) | 10 or more | +1796 | +2313 | +1267 | extracted core |
+| cm_loop_gain_magnitude_low, _high | 10 or more | 55.7, 1796 | 60.3, 2313 | 127.9, 1267 | extracted core |
+| sensor_cm_low_output_cm (0.50 V) | within ±15 mV | 0.66 mV | 0.45 mV | -0.48 mV | extracted core |
+| sensor_cm_high_output_cm (0.75 V) | within ±15 mV | -2.46 mV | -2.67 mV | -1.85 mV | extracted core |
+| sensor_cm_low_gain_error_g2, _g4, _g8 | within ±2 % | +0.08, +0.11, +0.19 % | +0.29, +0.45, +0.80 % | -0.23, -0.39, -0.70 % | extracted core |
+| sensor_cm_high_gain_error_g2, _g4, _g8 | within ±2 % | +0.04, +0.04, +0.06 % | +0.23, +0.35, +0.59 % | -0.28, -0.46, -0.83 % | extracted core |
+| gain_change_settling (margin before ready) | 0 us or more | 2.98 us | 2.73 us | 3.14 us | extracted core |
+| gain_change_overshoot | 1 % or less | 0.002 % | 0.001 % | 0.004 % | extracted core |
+| gain_change_gain_error_g8, _g2 | within ±2 % | +0.12, +0.06 % | +0.72, +0.27 % | -0.76, -0.25 % | extracted core |
+| overload_recovery | 3.9 us or less | 1.03 us | 1.25 us | 0.87 us | extracted core |
 | psrr_common_mode (10 kHz) | 40 dB or more | 52.7 dB | 52.4 dB | 52.9 dB | extracted core |
-| psrr_mismatch (10 kHz, every sample) | 60 dB or more | 83.2 dB least | | | extracted core |
+| psrr_mismatch (10 kHz, every sample) | 60 dB or more | 83.0 dB least | | | extracted core |
+| model_phase_margin (the model at gain 2) | 50 degrees or more | 78.5 | 82.0 | 75.1 | model |
+| model_settling (0.1 % of a 0.8 V step, gain 2) | within ±10 % | +0.01 % | -0.07 % | +0.45 % | model against extracted core |
+| model_thd_100k (gain 8, 100 kHz, 0.8 Vpp) | within ±2 dB | -0.59 dB | +0.36 dB | -0.73 dB | model against extracted core |
+| model_cm_settling (1 % of a 20 mV vcm step) | within ±25 % | +1.8 % | +1.6 % | +3.6 % | model against extracted core |
+
+The sampled noise is the whole output noise that the ADC folds into its first Nyquist band at
+256 kS/s, referred to the input at gain 8. Against a full-scale sine (0.8 Vpp differential at the
+output) it gives a dynamic range of 63.2 dB at tt, 64.0 dB at ss_cold and 62.1 dB at ff_hot as
+the ADC samples it, from the noise bench on the transistors; in the specification's band of
+100 Hz to 100 kHz the model gives 70.6, 70.7 and 70.2 dB (row dynamic_range). The kT/C noise of
+the ADC's own 2 pF sampling capacitors, 64 uV differential at 27 C, is the ADC's and is not
+included.
 
 The function bench runs the whole circuit, with the logic in d_cosim and the ADC clocked, through
 27 conversions with sensor steps and three gain changes while the ADC converts: 2 to 4, 4 to 8
@@ -220,29 +237,26 @@ review, case 6).
 
 The rows that moved with the extraction are below, at their worst corner, against a run of the
 same configuration with sahla_core simulated from its schematic, which has no wire loads
-(build/scratch/schematic.toml: signoff/sahla.toml without the core's layout and the planted
-faults, a copy that is not kept). The other rows moved by less than 1 % or, for the output
-common-mode rows, by 0.43 mV or less; the model's rows follow the transistors that they are
-fitted to.
+(build/scratch/schematic.toml: signoff/sahla.toml without the core's layout, the planted faults
+and the model's benches, a copy that is not kept). The other rows moved by less than 1 % or, for
+the output common-mode rows, by 0.43 mV or less. The model's rows were not run on the schematic
+core, and the startup row is left out because that run used the start-up bench before its hold
+moved to the OTA outputs.
 
 | row | corner | schematic core | extracted core |
 |---|---|---|---|
-| dm_phase_margin | ff_hot | 67.1 | 65.6 |
-| cm_phase_margin | ff_hot | 67.3 | 64.5 |
-| cm_phase_margin_well | ff_hot | 65.3 | 62.7 |
-| model_phase_margin | ff_hot | 67.0 | 65.4 |
-| cm_loop_gain_low | tt | +56.0 | +56.0 |
-| cm_loop_gain_low | ss_cold | +51.8 | +60.4 |
-| cm_step_overshoot | ff_hot | 1.12 % | 2.79 % |
-| cm_step_settling | ff_hot | 0.18 us | 0.22 us |
-| dm_step_ringing | ff_hot | 0.073 % | 0.136 % |
-| gain_change_overshoot | ff_hot | 0.63 % | 0.87 % |
-| startup | ss_cold | 1.52 us | 1.61 us |
+| dm_phase_margin | ff_hot | 76.4 | 75.4 |
+| cm_phase_margin | ff_hot | 70.7 | 67.8 |
+| cm_phase_margin_well | ff_hot | 68.8 | 66.0 |
+| cm_loop_gain_low | ss_cold | +51.7 | +60.3 |
+| cm_step_overshoot | ff_hot | 0.84 % | 1.53 % |
+| cm_step_settling | ff_hot | 0.19 us | 0.30 us |
 | junction_current | ss_cold | 0.037 % | 0.038 % |
 | output_cm_mismatch | tt, 3 sigma | -10.5 mV | -9.4 mV |
-| gain_error_g8_mismatch | tt, 3 sigma | -1.18 % | -1.07 % |
-| offset_sigma | tt | 1.44 mV | 1.16 mV |
-| psrr_mismatch | tt, least sample | 82.8 dB | 83.2 dB |
+| gain_error_g8_mismatch | tt, 3 sigma | +0.41 % | +0.43 % |
+| gain_error_g4_mismatch | tt, 3 sigma | +0.33 % | +0.26 % |
+| offset_sigma | tt | 1.45 mV | 1.16 mV |
+| psrr_mismatch | tt, least sample | 82.8 dB | 83.0 dB |
 
 The mismatch figures move because the extraction splits each device into its fingers, each with
 a mismatch draw of its own, so the 20 samples fall differently. The phase margins fall with the
