@@ -147,8 +147,10 @@ which simulates the drawn sahla_core from its extraction (capacitance only) and 
 from their schematics. The source column says so as "extracted core". Mismatch rows take 20
 seeded samples at tt and give the worst end of mean ± 3 sigma. Rows from
 tap_switch_resistance_low down are the project's own. The run ends in SIGNOFF PASS. The pending
-list (signoff/pending) holds only parts not built yet, under keys of the project's own: the
-layout of the other cells and of the whole IP, and the chopped input stage.
+list (signoff/pending) holds, under keys of the project's own, the parts not built yet (the
+layout of the other cells and of the whole IP, and the chopped input stage) and one goal that is
+not met: every gain within ±1 % at every corner, crossing and 3 sigma, which gain 8 misses (design
+notes, gain-error budget).
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
