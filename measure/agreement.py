@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from measure import MeasureError
+from measure.fit import record
 from measure.step import settling
 
 
@@ -22,12 +23,7 @@ def settling_times(time, values, instants, band):
     The step at instants[i] is judged up to instants[i + 1], the last one up to the end of the data,
     each against its own final value.
     """
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or values.shape != time.shape or len(time) < 3:
-        raise MeasureError("settling: needs matching time and value vectors")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))) or np.any(np.diff(time) <= 0):
-        raise MeasureError("settling: time must increase and values be finite")
+    time, values = record(time, values, "settling")
     instants = [_finite(instant, "a step instant") for instant in instants]
     if not instants or any(later <= earlier for earlier, later in zip(instants, instants[1:])):
         raise MeasureError("settling: the step instants must be given in increasing order")

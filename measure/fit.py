@@ -140,14 +140,20 @@ def white_and_flicker(frequency, density, low, high):
     return math.sqrt(white), flicker / white
 
 
-def slew_rate(time, values, start):
-    """Slope between 20 % and 80 % of the transition from the value at start to the last value."""
+def record(time, values, what):
+    """time and values as float vectors of one record, or an error naming what was asked."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or values.shape != time.shape or len(time) < 3:
-        raise MeasureError("slew: needs matching time and value vectors")
+        raise MeasureError(f"{what}: needs matching time and value vectors")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))) or np.any(np.diff(time) <= 0):
-        raise MeasureError("slew: time must increase and values be finite")
+        raise MeasureError(f"{what}: time must increase and values be finite")
+    return time, values
+
+
+def slew_rate(time, values, start):
+    """Slope between 20 % and 80 % of the transition from the value at start to the last value."""
+    time, values = record(time, values, "slew")
     if not time[0] <= start < time[-1]:
         raise MeasureError(f"slew: start {start:g} is outside the data")
     after = time >= start
