@@ -30,10 +30,11 @@ signoff: netlist
 
 check: all test signoff
 
-# the four crossings beyond the sign-off corners, outside CI
+# the four crossings beyond the sign-off corners, outside CI; the table is written, misses too,
+# before make takes the run's verdict
 crossings: netlist layout
-	signoff run crossings/sahla.toml
-	$(PYTHON) crossings/table.py build/signoff/sahla-crossings doc/crossings.rst
+	signoff run crossings/sahla.toml; verdict=$$?; \
+	$(PYTHON) crossings/table.py build/signoff/sahla-crossings doc/crossings.rst && exit $$verdict
 
 # reference waveforms of the measurement tests, written by ngspice
 cases:

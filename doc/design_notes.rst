@@ -263,24 +263,27 @@ centre of that spread, 1.17 % at gain 8, 0.69 % at gain 4 and 0.46 % at gain 2, 
 R1, R2a and R2b (solved at the tt resistance of res_high_po, 143 Ohm + 113.9 Ohm/um at
 2.85 um). That is a choice of the drawn ratios, not a trim.
 
-The terms of the budget, from the ac, cmrange and mismatch runs at tt (3 sigma of 20 samples at
-tt and at ss_cold, which read the same sigma):
+The terms of the budget, from the ac and cmrange benches of ``make crossings`` (every corner and
+crossing) and the mismatch runs of ``signoff run signoff/sahla.toml`` (3 sigma of 20 samples at
+tt):
 
 ================================================  ==============  ==============  ==============
 term                                              gain 8          gain 4          gain 2
 ================================================  ==============  ==============  ==============
 corners and crossings, sensor at 0.6 V            -0.95 to +0.91  -0.54 to +0.52  -0.32 to +0.33
-sensor common mode 0.50 to 0.75 V, tt             -0.08 to +0.04  -0.05 to +0.03  -0.03 to +0.02
+sensor common mode 0.50 or 0.75 V, worst shift    -0.18 to +0.07  -0.10 to +0.04  -0.05 to +0.02
 ratio mismatch, 3 sigma                           ±0.32           ±0.18           ±0.12
-sum                                               ±1.35           ±0.77           ±0.48
+sum                                               -1.45 to +1.30  -0.82 to +0.74  -0.49 to +0.47
 ================================================  ==============  ==============  ==============
 
-Gains 4 and 2 meet a goal of ±1 % at every corner, crossing and 3 sigma. Gain 8 does not: it
-reads +0.74 % at ss_cold, +1.06 % at ss_cold with 3 sigma of mismatch, and up to ±1.35 % at the
-crossings with passives against transistors. The spread is set by the passives against the ideal
-sensor leg and by the loop gain, and centring cannot narrow
-it. A sensor of 1.2 kOhm instead of 1 kOhm moves gain 8 by a further -1.0 %, gain 4 by -0.56 %
-and gain 2 by -0.33 % (by hand from the ratios).
+The simulated extremes without mismatch, over every corner, crossing and both ends of the sensor's
+common-mode range, are -1.13 to +0.94 % at gain 8 (-1.13 % at ss_passives_low with the sensor at
+0.75 V), -0.63 to +0.54 % at gain 4 and -0.37 to +0.34 % at gain 2. Gains 4 and 2 meet a goal of
+±1 % at every corner, crossing and 3 sigma. Gain 8 does not: it reads +0.74 % at ss_cold, +1.06 %
+there with 3 sigma of mismatch, and reaches -1.45 % at the crossings. The spread is set by the
+passives against the ideal sensor leg and by the loop gain, and centring cannot narrow it. A
+sensor of 1.2 kOhm instead of 1 kOhm moves gain 8 by a further -1.0 %, gain 4 by -0.56 % and
+gain 2 by -0.33 % (by hand from the ratios).
 
 Planted Miller fault no longer caught
 -------------------------------------
@@ -450,6 +453,13 @@ bench from a scratch configuration, extracted core, not kept):
   doublet's pole and zero nearly met. Its step is now a damped least-squares solution.
 - The model bench's test read the title of benches/ac.sp, which the gain-4 change altered. The
   bench runs its own closed-loop deck (benches/model/closed_ac.sp) at gains 8, 4 and 2.
+- In ``make crossings`` row model_thd_100k misses at ss_cold_high: the transistors read -85.5 dB
+  at gain 8, 100 kHz and 0.8 Vpp, and the model -88.0 dB, 2.56 dB apart against ±2 dB. At this
+  crossing the higher supply gives the output stage its headroom, and the distortion is 28 dB
+  lower than at ss_cold, where the two agree within 0.36 dB. The phase of the model's open-loop
+  third harmonic at 100 kHz lies 13 to 21 degrees from the transistors' at the sign-off corners;
+  whether that or another part of the fit makes the 2.56 dB was not traced. The case stands in
+  signoff/pending.
 
 Gain-control logic
 ------------------

@@ -268,7 +268,13 @@ extraction and at ss_cold on the schematic.
 
 The same rows at four crossings beyond the corners (slow and cold at high supply, fast and hot
 at low supply, and passives against transistors both ways) are in doc/crossings.rst, made by
-`make crossings`. Every row is met there, and the run ends in SIGNOFF PASS. The least signed
+`make crossings`. Every row is met there but model_thd_100k at ss_cold_high, where the model's THD
+at 100 kHz reads 2.56 dB below the transistors' (-88.0 against -85.5 dB, limit ±2 dB), so the run
+ends in SIGNOFF FAIL for that row; the case stands in signoff/pending. Its fault check fails
+too: under the planted fault miller_cap_tenth the model bench stops at ss_passives_low, where its
+distortion fit finds no cubic terms that give the transistors' magnitudes, and signoff counts a
+stopped bench as no catch (also in signoff/pending). The gain-8 bandwidth there
+is 501 kHz at least (ff_passives_high) and the sampled noise 27.8 uV at most (ff_hot_low). The least signed
 common-mode loop gain at 10 Hz there is +39.2, at ss_cold_high with the sensor at 0.50 V.
 
 The noise figure is from `.noise` with the ADC switch held closed; ngspice has no periodic noise
