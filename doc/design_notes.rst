@@ -460,6 +460,11 @@ bench from a scratch configuration, extracted core, not kept):
   third harmonic at 100 kHz lies 13 to 21 degrees from the transistors' at the sign-off corners;
   whether that or another part of the fit makes the 2.56 dB was not traced. The case stands in
   signoff/pending.
+- In the same run the planted fault miller_cap_tenth was not caught, because under it the model
+  bench stopped at ss_passives_low: the distortion fit found no pair of cubic terms that gives the
+  transistors' third-harmonic magnitudes at both tones, and signoff counts a stopped bench as no
+  catch. At the three sign-off corners the fault is caught. The bench was not changed; the case
+  stands in signoff/pending.
 
 Gain-control logic
 ------------------
