@@ -421,8 +421,8 @@ make model-sweeps  # THD against amplitude, frequency and gain on the model at t
 make datasheet     # the datasheet's table and curves from sign-off runs (outside CI)
 ```
 
-`make check` is what `.ci/run` calls; a whole run takes about 3 minutes on 8 cores. The project
-needs these tools, which are not installed by the project:
+`make check` is what `.ci/run` calls; on a clean clone the whole of `.ci/run` took 10 min 54 s on
+8 cores. The project needs these tools, which are not installed by the project:
 
 | tool | use |
 |---|---|
