@@ -7,9 +7,9 @@ E {}
 T {string: res_high_po 2.85 um wide, Ra = 10 kOhm with the sensor's 500 Ohm, in segments of whole units of Ra/5 (R1 5, R2a 4, R2b 6, R3 30); R = 143 Ohm + 113.9 Ohm/um L at tt} 0 -220 0 0 0.3 0.3 {}
 T {Ra is half its first value so that the string's noise over the whole band the ADC samples stays within budget; 2.85 um keeps twice the area of the 1.41 um string, and with it the ratio matching} 0 -190 0 0 0.3 0.3 {}
 T {taps from the sensor end: A at Ra (gain 8), C at 1.8 Ra (gain 4), B at 3 Ra (gain 2); R1 is short by the sensor's own 500 Ohm} 0 -160 0 0 0.3 0.3 {}
-T {switches: nfet_01v8_lvt 4/0.15 gives 1.30 kOhm at ss_cold (vdig = 1.6 V) with the sensor at 0.75 V, the top of its common-mode range, which puts the gain-8 tap at 0.733 V. The threshold there is 0.76 V with body bias, so the overdrive is only 0.1 V, and the margin covers threshold mismatch and a tap 18 mV higher (1.52 kOhm). 1.8 um read 3.48 kOhm there} 0 220 0 0 0.3 0.3 {}
+T {switches: nfet_01v8_lvt 4/0.15 gives 1.31 kOhm at ss_cold (vdig = 1.6 V) with the sensor at 0.75 V, the top of its common-mode range, which puts the gain-8 tap at 0.733 V. The threshold there is 0.76 V with body bias, so the overdrive is only 0.1 V, and the margin covers threshold mismatch and a tap 18 mV higher (1.52 kOhm). 1.8 um read 3.48 kOhm there} 0 220 0 0 0.3 0.3 {}
 T {pfet_01v8_lvt of the same width at its least length, so that its overlap charge offsets the nfet's at each gate edge} 0 250 0 0 0.3 0.3 {}
-T {C3 across R3: 210 fF, so that R3 C3 = (Ra + R2) C at tap B with 0.3 pF assumed at the OTA gate and 0.12 pF of switch, wire and string capacitance; C9 from tap C to the output: 105 fF, so that (R2b + R3) C9 = (Ra + R2a) C} 0 470 0 0 0.3 0.3 {}
+T {C3 across R3: 210 fF, so that R3 C3 = (Ra + R2) C at tap B with 0.3 pF assumed at the OTA gate and 0.12 pF of switch, wire and string capacitance as first sized; the third switch and the wider string add to it, and the gain-2 and gain-4 loops keep 75 and 82 degrees or more with it as drawn; C9 from tap C to the output: 105 fF, so that (R2b + R3) C9 = (Ra + R2a) C} 0 470 0 0 0.3 0.3 {}
 T {no lead capacitor at tap A: it sees 8.9 kOhm, a pole near 40 MHz} 0 500 0 0 0.3 0.3 {}
 T {estimated wire loads} 500 540 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -100 0 0 {name=p1 lab=vin}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {one inverter for the complement, two for the true gate, so that both edges of a transmission gate land together} 0 -180 0 0 0.3 0.3 {}
-T {complement inverter 0.54/1.6 matched to the true path within 16 ps at tt, ss_cold and ff_hot, with both strings and the wire as load; 0.52/1.55 left 22 ps once the switches grew to 4 um} 0 -150 0 0 0.3 0.3 {}
+T {complement inverter 0.54/1.6 matched to the true path within 16 ps at tt, ss_cold and ff_hot, with both strings and the wire as load; 0.52/1.55 left 22 ps once the switches grew to 4 um. The skew was measured on the gain-2 and gain-8 drivers; the gain-4 driver is the same circuit with the same load} 0 -150 0 0 0.3 0.3 {}
 T {output inverters 1/2 give edges of 0.2 to 0.4 ns into about 55 fF} 0 -120 0 0 0.3 0.3 {}
 T {estimated wire loads, 40 fF for each gate line run to both feedback strings} 200 620 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -60 0 0 {name=p1 lab=vdig}
