@@ -3,8 +3,13 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
+VENV := build/python
 
-.PHONY: all netlist sim check test signoff crossings cases clean
+# measure/, model/ and datasheet/ run in a virtual environment on $(PYTHON), which sees that
+# python's own packages; its bin leads PATH, so the benches' python3 post scripts run in it too
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all netlist python sim check test signoff crossings cases clean
 
 all: netlist logic cosim layout model
 
@@ -17,13 +22,25 @@ build/netlist/%.spice: xschem/%.sch
 		-o $(abspath $(@D)) -N $(@F) $< >/dev/null
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
-sim: netlist
+python: $(VENV)/ready
+
+# the old environment goes first, or python3 on PATH would be its own; pip runs only where
+# $(PYTHON) lacks a package (Debian's python3 refuses pip outside an environment)
+$(VENV)/ready:
+	rm -rf $(VENV)
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python3 -c 'import numpy, pytest, matplotlib' 2>/dev/null \
+		|| $(VENV)/bin/python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+	touch $@
+
+# the function bench simulates the extracted core and runs the logic in d_cosim
+sim: netlist cosim layout python
 	signoff sim signoff/sahla.toml function --corner tt
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: python
+	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: netlist python
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		signoff run $$config || exit 1; \
 	done
@@ -32,12 +49,12 @@ check: all test signoff
 
 # the four crossings beyond the sign-off corners, outside CI; the table is written, misses too,
 # before make takes the run's verdict
-crossings: netlist layout
+crossings: netlist layout python
 	signoff run crossings/sahla.toml; verdict=$$?; \
-	$(PYTHON) crossings/table.py build/signoff/sahla-crossings doc/crossings.rst && exit $$verdict
+	python3 crossings/table.py build/signoff/sahla-crossings doc/crossings.rst && exit $$verdict
 
 # reference waveforms of the measurement tests, written by ngspice
-cases:
+cases: python
 	signoff sim tests/cases/cases.toml cases --corner tt
 	cp build/signoff/cases.sim.cases/spec/cases/tt/rlc_step.txt build/signoff/cases.sim.cases/spec/cases/tt/divider_noise.txt tests/cases/
 

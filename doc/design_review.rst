@@ -8,14 +8,15 @@ were read and simulated against the same requirements after they were built (cas
 signed-off design was reviewed once more from its drawn core, the extraction, the benches, their
 waveforms and the model (cases 17 to 23). The third gain, the strings at half their resistance
 and the output reservoir were reviewed by simulation against the same requirements after they
-were built (cases 24 to 26). The table keeps each fault that was shown, the fix in
+were built (cases 24 to 26). The set-up from a clean clone was reviewed by running it with
+both pythons of this machine (case 27). The table keeps each fault that was shown, the fix in
 the design, and the run that covers it. Every figure in the fix and covered-by columns comes from
 ``signoff run signoff/sahla.toml`` of the design as it now stands, with the drawn sahla_core
 extracted and the other cells from their schematics, or from ``signoff run
 signoff/sahla_core.toml`` where the row is the core's. Failing cases of 13 to 16 come from
 ``signoff sim`` runs at tt on the same netlists, of the benches as they then were and of variants
 of them (another sensor level, a mutated copy of the logic); those of 17 to 23 from the design as
-it was reviewed.
+it was reviewed. Those of case 27 come from the make runs that it names.
 
 .. list-table::
    :header-rows: 1
@@ -271,3 +272,25 @@ it was reviewed.
        with ideal sampling only.
      - Logic bench (both bits 1/16 to 16/16 of a period apart, in both orders, at 16 phases).
        Metastability is not simulated.
+   * - 27
+     - A clean clone, an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin: ``.ci/run`` stopped at
+       ``python3 -m pip install`` with externally-managed-environment, since Debian 13's python3
+       (3.13) refuses pip outside a virtual environment. On the default PATH, python3 is pyenv's
+       3.11.7, which has numpy but neither pytest nor matplotlib. No two commands led from the
+       clone to a result: ``make sim`` built the netlists only, though the function bench runs the
+       logic compiled for d_cosim and extracts the drawn core.
+     - serious
+     - make makes build/python, a virtual environment on ``python3`` that sees its packages, runs
+       pip there only for what it lacks, and puts its bin first on PATH for every target that
+       runs Python and for the benches' post scripts. ``.ci/run`` installs python3-venv,
+       python3-numpy, python3-pytest and python3-matplotlib with apt instead of pip. ``make sim``
+       builds the netlists, the logic for d_cosim, the drawn core and the environment (README,
+       use).
+     - Clean clones with an empty HOME, two on each PATH: ``make test`` then ``make sim`` in one,
+       ``make sim`` alone in the other. On Debian's python3, after the apt packages: no pip, 324
+       tests passed and test_white_only failed, since with apt's numpy 2.2.4 the fit of a white
+       density gives a 1/f term of -3.7e-30 against a white term of 6.4e-17, rounding that
+       measure.fit rejects as a negative corner (open). On pyenv's python3: pip added pytest and
+       matplotlib, and 325 tests passed. Every ``make sim`` built what it needs, the environment
+       too where ``make test`` had not, and read row function at 0.057556 % at tt (20 samples
+       judged). ``make check`` and ``.ci/run`` were not run whole.

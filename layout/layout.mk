@@ -18,12 +18,12 @@ build/layout/sahla_core.gds: layout/sahla_core.tcl
 
 layout-plot: doc/sahla_core_layout.png
 
-doc/sahla_core_layout.png: build/layout/sahla_core.gds build/layout/sahla_core.ext layout/plot.py layout/centroids.py
+doc/sahla_core_layout.png: build/layout/sahla_core.gds build/layout/sahla_core.ext layout/plot.py layout/centroids.py | $(VENV)/ready
 	$(PYTHON_EXE) layout/plot.py build/layout/sahla_core.gds build/layout/sahla_core.ext $@
 
 # centroids of the matched devices, from Magic's extraction of the built gds
-centroids: build/layout/sahla_core.ext
-	$(PYTHON) layout/centroids.py $<
+centroids: build/layout/sahla_core.ext python
+	python3 layout/centroids.py $<
 
 build/layout/sahla_core.ext: build/layout/sahla_core.gds layout/extract.tcl
 	rm -f $@

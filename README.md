@@ -405,6 +405,18 @@ Each is a patch applied to a copy of the project by signoff, and each must fail 
 
 ## Use
 
+On a machine with the tools below, two commands do the whole set-up from a clean clone:
+
+```
+make sim
+make check
+```
+
+`make sim` builds the netlists, the logic for d_cosim, the drawn core and the Python environment,
+then runs the whole-circuit function bench at tt and prints its figures (20 to 31 s on a clean
+clone). `make check`, which `.ci/run` calls, builds everything, runs pytest and then the whole
+sign-off, which ends in SIGNOFF PASS.
+
 ```
 make               # netlists, the logic's lint and benches, the d_cosim build, the drawn core and the model
 make layout        # the drawn sahla_core into build/layout/sahla_core.gds (Magic)
@@ -440,7 +452,13 @@ make datasheet     # the datasheet's table and curves from sign-off runs (outsid
 
 Python 3 with numpy and pytest runs the measurement and fitting code (`measure/`), which the
 benches call after ngspice, and the model bench (`model/`). matplotlib draws the datasheet's
-curves.
+curves. make runs them in a virtual environment, build/python, made from `python3` (or the
+`PYTHON` given to make) with that python's own packages in view, and puts its bin first on PATH,
+so the benches' `python3` post scripts run in it too. Where that python lacks numpy, pytest or
+matplotlib, make installs them into the environment with pip, from PyPI. Debian's python3 refuses
+pip outside an environment and needs python3-venv to make one; `.ci/run` installs python3-venv,
+python3-numpy, python3-pytest and python3-matplotlib with apt, so on Debian's python3 no pip runs.
+There, with apt's numpy 2.2.4, one test fails, test_white_only (design review, case 27).
 
 ## Files
 
