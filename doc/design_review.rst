@@ -278,19 +278,20 @@ it was reviewed. Those of case 27 come from the make runs that it names.
        (3.13) refuses pip outside a virtual environment. On the default PATH, python3 is pyenv's
        3.11.7, which has numpy but neither pytest nor matplotlib. No two commands led from the
        clone to a result: ``make sim`` built the netlists only, though the function bench runs the
-       logic compiled for d_cosim and extracts the drawn core.
+       logic compiled for d_cosim and extracts the drawn core. With apt's numpy 2.2.4,
+       test_white_only failed: the fit of a white density gave a 1/f term of -3.7e-30 against a
+       white term of 6.4e-17, rounding that measure.fit rejected as a negative corner.
      - serious
      - make makes build/python, a virtual environment on ``python3`` that sees its packages, runs
        pip there only for what it lacks, and puts its bin first on PATH for every target that
        runs Python and for the benches' post scripts. ``.ci/run`` installs python3-venv,
        python3-numpy, python3-pytest and python3-matplotlib with apt instead of pip. ``make sim``
        builds the netlists, the logic for d_cosim, the drawn core and the environment (README,
-       use).
+       use). measure.fit gives a corner above -1e-9 of the lowest fitted frequency as zero, as
+       rounding; test_white_and_flicker_falling_power keeps a -1 mHz corner rejected.
      - Clean clones with an empty HOME, two on each PATH: ``make test`` then ``make sim`` in one,
-       ``make sim`` alone in the other. On Debian's python3, after the apt packages: no pip, 324
-       tests passed and test_white_only failed, since with apt's numpy 2.2.4 the fit of a white
-       density gives a 1/f term of -3.7e-30 against a white term of 6.4e-17, rounding that
-       measure.fit rejects as a negative corner (open). On pyenv's python3: pip added pytest and
-       matplotlib, and 325 tests passed. Every ``make sim`` built what it needs, the environment
-       too where ``make test`` had not, and read row function at 0.057556 % at tt (20 samples
-       judged). ``make check`` and ``.ci/run`` were not run whole.
+       ``make sim`` alone in the other. On pyenv's python3, pip added pytest and matplotlib.
+       Every ``make sim`` built what it needs, the environment too where ``make test`` had not,
+       and read row function at 0.057556 % at tt (20 samples judged). After the fit's change,
+       pytest in an environment on Debian's python3 with the apt packages: 326 passed.
+       ``.ci/run`` on a clean clone with the short PATH: see the README's CI line.

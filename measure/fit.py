@@ -135,9 +135,10 @@ def white_and_flicker(frequency, density, low, high):
     power = density[inside] ** 2
     matrix = np.column_stack([np.ones(len(power)), 1 / frequency[inside]]) / power[:, None]
     (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones(len(power)), rcond=None)
-    if white <= 0 or flicker < 0:
+    # a corner below a billionth of the lowest frequency is rounding of a white density
+    if white <= 0 or flicker / white < -1e-9 * low:
         raise MeasureError("noise fit: the density is not white noise plus 1/f noise")
-    return math.sqrt(white), flicker / white
+    return math.sqrt(white), max(flicker / white, 0.0)
 
 
 def record(time, values, what):

@@ -118,6 +118,13 @@ def test_white_only():
     assert corner == pytest.approx(0, abs=1e-6)
 
 
+def test_white_and_flicker_falling_power():
+    # a 1/f term of -1 mHz is beyond rounding, so the density is not white plus 1/f noise
+    frequency = np.logspace(1, 6, 101)
+    with pytest.raises(MeasureError, match="not white"):
+        fit.white_and_flicker(frequency, 8e-9 * np.sqrt(1 - 1e-3 / frequency), 10, 100e3)
+
+
 def test_white_and_flicker_rising():
     # a density that rises with frequency is not white plus 1/f noise
     frequency = np.logspace(1, 6, 101)

@@ -458,7 +458,6 @@ so the benches' `python3` post scripts run in it too. Where that python lacks nu
 matplotlib, make installs them into the environment with pip, from PyPI. Debian's python3 refuses
 pip outside an environment and needs python3-venv to make one; `.ci/run` installs python3-venv,
 python3-numpy, python3-pytest and python3-matplotlib with apt, so on Debian's python3 no pip runs.
-There, with apt's numpy 2.2.4, one test fails, test_white_only (design review, case 27).
 
 ## Files
 
