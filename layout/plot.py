@@ -9,6 +9,7 @@ from centroids import devices, read
 
 # name, source, fill, frame, dither pattern (0 solid, 1 hollow), legend entry
 LAYERS = [
+    ("dnwell", "64/18", 0xf0e8f8, 0x8060b0, 0, "deep n-well"),
     ("nwell", "64/20", 0xd8f0d8, 0x60a060, 0, "n-well"),
     ("diff", "65/20", 0x9ad27f, 0x33a02c, 0, "diffusion"),
     ("tap", "65/44", 0xc8a860, 0x8c6d31, 0, "tap"),

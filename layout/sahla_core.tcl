@@ -63,8 +63,10 @@ proc via2_at {x width y1 y2} {
 # One row of a pair is one 18-finger kit device, wired by hand as two end dummies and 8 units
 # of two fingers with a shared drain (unit u: fingers 2u+1 and 2u+2, drain strip 2u+2).
 # Metal2 over the row, top to bottom: gate line of A, drain strap of A, common source, drain
-# strap of B, gate line of B.
-proc pair_row {cell x y half pattern} {
+# strap of B, gate line of B. The end dummies' gates go by li to the row's tap ring; where that
+# ring is not on vss, they go up by via1 on the side that dummy names, and the caller draws the
+# metal2 onward.
+proc pair_row {cell x y half pattern {dummy ring}} {
     place $cell $x $y
 
     set pitch 1.29
@@ -77,11 +79,13 @@ proc pair_row {cell x y half pattern} {
     set gap [expr {$half > 2.5 ? 0.3 : 0.2}]
     set band [expr {($half * 2 - 0.3 - 2 * $gap) / 3.0}]
     set middle [expr {$band / 2}]
+    # gate lines stop short of the dummies' via1
+    set reach [expr {$dummy eq "ring" ? 11.8 : 10.3}]
     rect m2 [expr {$x - 11.8}] [expr {$y + $middle + $gap}] [expr {$x + 11.8}] [expr {$top - 0.15}]
     rect m2 [expr {$x - 11.8}] [expr {$y - $middle}] [expr {$x + 11.8}] [expr {$y + $middle}]
     rect m2 [expr {$x - 11.8}] [expr {$bottom + 0.15}] [expr {$x + 11.8}] [expr {$y - $middle - $gap}]
-    rect m2 [expr {$x - 11.8}] [expr {$top + 0.15}] [expr {$x + 11.8}] [expr {$top + 0.55}]
-    rect m2 [expr {$x - 11.8}] [expr {$bottom - 0.55}] [expr {$x + 11.8}] [expr {$bottom - 0.15}]
+    rect m2 [expr {$x - $reach}] [expr {$top + 0.15}] [expr {$x + $reach}] [expr {$top + 0.55}]
+    rect m2 [expr {$x - $reach}] [expr {$bottom - 0.55}] [expr {$x + $reach}] [expr {$bottom - 0.15}]
 
     # common source, both dummy outer strips included
     for {set k 1} {$k <= 17} {incr k 2} {
@@ -112,11 +116,21 @@ proc pair_row {cell x y half pattern} {
         }
     }
 
-    # dummy gates to the substrate ring
+    # dummy gates
     foreach j {0 17} {
         set gate [expr {$gate0 + $j * $pitch}]
-        rect li [expr {$gate - 0.2}] [expr {$top + 0.19}] [expr {$gate + 0.2}] [expr {$top + 0.75}]
-        rect li [expr {$gate - 0.2}] [expr {$bottom - 0.75}] [expr {$gate + 0.2}] [expr {$bottom - 0.19}]
+        switch $dummy {
+            ring {
+                rect li [expr {$gate - 0.2}] [expr {$top + 0.19}] [expr {$gate + 0.2}] [expr {$top + 0.75}]
+                rect li [expr {$gate - 0.2}] [expr {$bottom - 0.75}] [expr {$gate + 0.2}] [expr {$bottom - 0.19}]
+            }
+            top {
+                via1 x [expr {$gate - 0.3}] [expr {$top + 0.15}] [expr {$gate + 0.3}] [expr {$top + 0.41}]
+            }
+            bottom {
+                via1 x [expr {$gate - 0.3}] [expr {$bottom - 0.41}] [expr {$gate + 0.3}] [expr {$bottom - 0.15}]
+            }
+        }
     }
 }
 
@@ -239,18 +253,19 @@ proc draw {} {
     set unit [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5.5 l 0.7 nf 5 guard 0]
     load sahla_core_parts
 
-    # floorplan, one column on x = 0: ota pair, mirror in its substrate ring, error pair, each
-    # sharing a side of its substrate ring with the next
-    set otay 0.0
+    # floorplan, one column on x = 0: ota pair in an isolated p-well, mirror, error pair, each in
+    # a substrate ring that shares a side with the next; otay keeps the pair's deep n-well 4.5 um
+    # below the mirror's wells (nwell.7)
+    set otay -5.3
     set bottom 12.085
     set top 22.715
     set channel 17.4
     set errory 32.8
     set lower [expr {$errory - 2.785}]
 
-    # ota pair, ABBA over BAAB, inp and stage1p on A
-    pair_row $ota 0.0 [expr {$otay + 3.785}] 3.0 ABBAABBA
-    pair_row $ota 0.0 [expr {$otay - 3.785}] 3.0 BAABBAAB
+    # ota pair, ABBA over BAAB, inp and stage1p on A; its tap rings carry body
+    pair_row $ota 0.0 [expr {$otay + 3.785}] 3.0 ABBAABBA top
+    pair_row $ota 0.0 [expr {$otay - 3.785}] 3.0 BAABBAAB bottom
     metal_ring -12.18 [expr {$otay - 7.57}] 12.18 [expr {$otay + 7.57}]
     metal_line -12.18 $otay 12.18 $otay
     pair_columns 0.0 $otay 7.57 3.0 [list \
@@ -260,7 +275,35 @@ proc draw {} {
         drainB 6.5 0.6 [expr {$otay - 6.65}] [expr {$channel - 0.55}] \
         common -1.3 1.0 [expr {$otay - 4.6}] [expr {$otay + 4.6}] \
         common 1.3 1.0 [expr {$otay - 4.6}] [expr {$otay + 4.6}]]
-    rect m1 -12.295 [expr {$otay - 8.4}] 12.295 [expr {$otay - 7.455}]
+
+    # isolated p-well: deep n-well under the pair, ringed by an n-well that abuts the devices'
+    # p-well and overlaps the deep n-well by 1.03 inside and 0.4 outside (nwell.5a), its taps
+    # joined by metal2 to the vdd columns at both ends
+    rect dnwell -13.475 [expr {$otay - 8.865}] 13.475 [expr {$otay + 8.865}]
+    rect nwell -13.875 [expr {$otay - 9.265}] 13.875 [expr {$otay - 7.835}]
+    rect nwell -13.875 [expr {$otay + 7.835}] 13.875 [expr {$otay + 9.265}]
+    rect nwell -13.875 [expr {$otay - 7.835}] -12.445 [expr {$otay + 7.835}]
+    rect nwell 12.445 [expr {$otay - 7.835}] 13.875 [expr {$otay + 7.835}]
+    well_ring -13.16 [expr {$otay - 8.55}] 13.16 [expr {$otay + 8.55}]
+    foreach {x1 x2 x} {-18.945 -12.975 -13.16 12.975 18.945 13.16} {
+        rect m2 $x1 [expr {$otay - 0.3}] $x2 [expr {$otay + 0.3}]
+        via1 y [expr {$x - 0.13}] [expr {$otay - 0.25}] [expr {$x + 0.13}] [expr {$otay + 0.25}]
+    }
+
+    # substrate ring around it, sharing its top side with the mirror's
+    box values [um -18.645] [um [expr {$otay - 9.48}]] [um 18.645] [um [expr {$bottom - 4.515}]]
+    sky130::guard_ring_draw psc psd
+    metal_ring -18.645 [expr {$otay - 9.48}] 18.645 [expr {$bottom - 4.515}]
+
+    # dummy gates out to the substrate ring in metal2
+    foreach {y1 y2} [list [expr {$otay + 6.935}] [expr {$otay + 7.335}] \
+            [expr {$otay - 7.335}] [expr {$otay - 6.935}]] {
+        rect m2 -18.945 $y1 -10.635 $y2
+        rect m2 10.635 $y1 18.945 $y2
+        foreach x {-18.645 18.645} {
+            via1 y [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+        }
+    }
 
     # error pair, same pattern, cms and nd on A
     pair_row $error 0.0 [expr {$errory + 2.785}] 2.0 ABBAABBA
@@ -297,9 +340,11 @@ proc draw {} {
         via3_at $x $channel
     }
 
-    # vdd at both ends, vbg through the well gaps beside the inner units
+    # vdd at both ends, down to the pair's ring n-well; vbg through the well gaps beside the
+    # inner units
     foreach x {-18.645 18.645} {
-        metal3_column $x 0.6 [expr {$bottom - 3.95}] [expr {$top - 0.25}]
+        metal3_column $x 0.6 [expr {$otay - 0.3}] [expr {$top - 0.25}]
+        via2_at $x 0.6 [expr {$otay - 0.25}] [expr {$otay + 0.25}]
         via2_at $x 0.6 [expr {$bottom - 2.45}] [expr {$bottom - 0.35}]
         via2_at $x 0.6 [expr {$top - 2.45}] [expr {$top - 0.35}]
     }
@@ -353,7 +398,7 @@ proc draw {} {
     set index 1
     foreach {name layer x1 y1 x2 y2} [list \
         vdd m3 -18.945 [expr {$channel - 1.0}] -18.345 [expr {$channel + 1.0}] \
-        vss m1 -12.295 [expr {$otay - 8.4}] 12.295 [expr {$otay - 7.455}] \
+        vss m1 -18.76 [expr {$otay - 9.595}] 18.76 [expr {$otay - 9.365}] \
         inp m3 -10.2 [expr {$otay - 0.7}] -9.8 [expr {$otay + 7.4}] \
         inn m3 9.8 [expr {$otay - 7.4}] 10.2 [expr {$otay + 0.7}] \
         stage1p m3 -6.8 [expr {$otay + 7.8}] -6.2 [expr {$otay + 8.0}] \
@@ -363,7 +408,8 @@ proc draw {} {
         vbg m3 -9.7 [expr {$channel - 1.0}] -9.1 [expr {$channel + 1.0}] \
         tail m3 -1.8 [expr {$otay - 4.6}] -0.8 [expr {$otay + 4.6}] \
         etail m3 -1.8 [expr {$errory - 3.3}] -0.8 [expr {$errory + 3.3}] \
-        nd m3 -0.3 [expr {$top + 4.6}] 0.3 [expr {$top + 4.8}]] {
+        nd m3 -0.3 [expr {$top + 4.6}] 0.3 [expr {$top + 4.8}] \
+        body m1 -12.295 [expr {$otay - 7.685}] 12.295 [expr {$otay - 7.455}]] {
         pin $name $layer $x1 $y1 $x2 $y2 $index
         incr index
     }
