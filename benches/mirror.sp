@@ -1,5 +1,5 @@
 current ratio of the bulk-driven mirror in sahla_core
-xdut vdd 0 common common stage1p stage1n common common vbg tail etail nd sahla_core
+xdut vdd 0 common common stage1p stage1n common common vbg tail etail nd body sahla_core
 
 * error pair turned off, its design current drawn from the diode node instead
 .param idiode=10u
@@ -9,6 +9,7 @@ idiode nd 0 {idiode}
 * supply, inputs and tails
 vdd vdd 0 {vdd}
 vcommon common 0 0.6
+vbody body 0 {0.3*vdd}
 vtail tail tailsink 0
 itail tailsink 0 20u
 

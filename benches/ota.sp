@@ -1,7 +1,7 @@
 open-loop distortion of the OTA at 0.2 V per side
 * the loop is closed through the inductors at dc and open at the signal frequency
-xbias vdd vss ibias tail etail nbias vbg inp inn reference sahla_bias
-xcore vdd vss inp inn stage1p stage1n cms reference vbg tail etail nd sahla_core
+xbias vdd vss ibias tail etail nbias vbg inp inn reference body sahla_bias
+xcore vdd vss inp inn stage1p stage1n cms reference vbg tail etail nd body sahla_core
 xstage2 vdd vss stage1p stage1n voutp voutn nbias cms vbg sahla_stage2
 xsense voutp voutn cms vcm reference vss sahla_cmsense
 
