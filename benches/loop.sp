@@ -124,7 +124,8 @@ let cmmargin = cmmargin-360*(cmmargin gt 180)
 meas ac cm_crossover_hz when cmmag=1 fall=1
 meas ac cm_phase_margin_deg find cmmargin when cmmag=1 fall=1
 
-* loop gain at 10 Hz with its sign: negative means a right-half-plane pole in the opened loop
+* loop gain at 10 Hz with its sign (negative means a right-half-plane pole in the opened loop) and
+* the margin, at both ends of the range
 let v1 = ac5.v(cmsense)
 let i1 = ac5.vcmloop#branch
 let v2 = ac6.v(cmsense)
@@ -134,6 +135,11 @@ let cmlow = real(m/(1-m))
 let cmlowmag = mag(m/(1-m))
 meas ac cm_loop_gain_low find cmlow at=10
 meas ac cm_loop_gain_magnitude_low find cmlowmag at=10
+let cmlowloop = m/(1-m)
+let cmlowmargin = 180+180/pi*ph(cmlowloop)
+let cmlowmargin = cmlowmargin-360*(cmlowmargin gt 180)
+meas ac cm_crossover_low_hz when cmlowmag=1 fall=1
+meas ac cm_phase_margin_low_deg find cmlowmargin when cmlowmag=1 fall=1
 
 let v1 = ac7.v(cmsense)
 let i1 = ac7.vcmloop#branch
@@ -144,6 +150,11 @@ let cmhigh = real(m/(1-m))
 let cmhighmag = mag(m/(1-m))
 meas ac cm_loop_gain_high find cmhigh at=10
 meas ac cm_loop_gain_magnitude_high find cmhighmag at=10
+let cmhighloop = m/(1-m)
+let cmhighmargin = 180+180/pi*ph(cmhighloop)
+let cmhighmargin = cmhighmargin-360*(cmhighmargin gt 180)
+meas ac cm_crossover_high_hz when cmhighmag=1 fall=1
+meas ac cm_phase_margin_high_deg find cmhighmargin when cmhighmag=1 fall=1
 
 let v1 = ac10.v(cmsense)
 let i1 = ac10.vcmloop#branch

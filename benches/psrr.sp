@@ -54,5 +54,18 @@ let psrr_db = db(gain/$supply_dm)
 let psrr_cm_db = db(1/$supply_cm)
 echo "psrr_db = $&psrr_db"
 echo "psrr_cm_db = $&psrr_cm_db"
+
+* the output common mode with the sensor at both ends of its accepted range
+alterparam ripple=1
+alterparam signal=0
+reset
+alter vcommon dc = 0.50
+ac lin 1 10k 10k
+let psrr_cm_low_db = db(1/mag((v(voutp)+v(voutn))/2))
+echo "psrr_cm_low_db = $&psrr_cm_low_db"
+alter vcommon dc = 0.75
+ac lin 1 10k 10k
+let psrr_cm_high_db = db(1/mag((v(voutp)+v(voutn))/2))
+echo "psrr_cm_high_db = $&psrr_cm_high_db"
 .endc
 .end

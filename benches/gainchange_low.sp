@@ -1,0 +1,10 @@
+the gain-change bench with the sensor's common mode at 0.50 V
+.include $ROOT/spice/sahla_amp.spice
+.include $ROOT/spice/sahla.spice
+.include $ROOT/benches/adc_load.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.model gainctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/gainctl_cosim.vvp"]
+
+.param sensorcm=0.50
+.include $ROOT/benches/gainchange_common.sp
+.end
