@@ -3,7 +3,7 @@ start-up after a supply and reference ramp
 .include $ROOT/spice/sahla.spice
 .include $ROOT/benches/adc_load.spice
 
-.param gain8=0 held=0
+.param gain8=0 held=0 sensorcm=0.6
 
 xdut vdd 0 vdig ibias vcm vinp vinn voutp voutn sel2 sel4 sel8 sahla
 
@@ -18,7 +18,7 @@ rvcm vref vcm 1k
 vsensor sensor 0 10m
 esensorp sourcep common sensor 0 0.5
 esensorn sourcen common sensor 0 -0.5
-vcommon common 0 pwl(0 0 10u 0.6)
+vcommon common 0 pwl(0 0 10u {sensorcm})
 rsensorp sourcep vinp 500
 rsensorn sourcen vinn 500
 
@@ -69,5 +69,13 @@ alterparam held=0
 reset
 tran 20n 50u 0 20n
 wrdata g8_rest.txt v(voutp) v(voutn)
+
+* gain 2, OTA outputs held, the sensor's common mode at 0.50 V, where the inputs start lowest
+alterparam gain8=0
+alterparam held=1
+alterparam sensorcm=0.50
+reset
+tran 20n 50u 0 20n
+wrdata g2_held_low.txt v(voutp) v(voutn)
 .endc
 .end
