@@ -129,8 +129,8 @@ Overload recovery
 
 At gain 8 the sensor is held at twice full scale (0.1 V) of each sign for 10 us and then
 released (benches/overload.sp, ADC switch closed). The differential output clips at 0.793 to
-0.803 V, the output common mode moves by 8.1 mV or less, and the output is back within 1 % of
-full scale after 0.87 to 1.25 us, well inside one conversion (row overload_recovery).
+0.803 V, the output common mode moves by 7.3 mV or less, and the output is back within 1 % of
+full scale after 0.88 to 1.25 us, well inside one conversion (row overload_recovery).
 
 Sensor common-mode range
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -138,7 +138,10 @@ Sensor common-mode range
 The gain errors and the output common mode hold their limits with the sensor biased anywhere
 from 0.50 to 0.75 V (benches/cmrange.sp, the sensor_cm rows of the table). The tap switches
 stay below 2 kOhm at both ends (rows tap_switch_resistance_low and _high), and the common-mode
-loop gain at 10 Hz stays positive and above 10 at both ends (rows cm_loop_gain_low and _high).
+loop gain at 10 Hz stays positive and above 10 at both ends (rows cm_loop_gain_low and _high),
+also with the OTA tail's replica inputs offset by 5 mV either way against the pair (rows
+cm_loop_gain_offset_*, benches/tailoffset.sp). The common-mode loop's phase margin, the
+common-mode supply rejection and the gain-change overshoot are rows at both ends as well.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -146,7 +149,8 @@ Supply rejection
 Ripple on vdd at 10 kHz reaches the differential output only through asymmetry, so the
 differential rejection is given over 20 mismatch samples (row psrr_mismatch). At the nominal
 netlist it reads 121 to 123 dB, set only by the asymmetry of the extracted core. The common-mode
-output follows the ripple with the attenuation of row psrr_common_mode (benches/psrr.sp).
+output follows the ripple with the attenuation of row psrr_common_mode (benches/psrr.sp), which
+is least with the sensor at 0.50 V and ss_cold (row psrr_common_mode_low).
 
 Gain change
 ~~~~~~~~~~~
@@ -158,7 +162,8 @@ changes, while ready rises after 5.45 us (two taps are on together for 0.488 us)
 gain_change_settling gives the margin, and row gain_change_overshoot the excursion past the final
 value with the sensor at gain 8's full scale (benches/gainchange.sp, sensor at 50 mV, ADC switch
 closed). The reservoir filters the switching transient, so the excursion is 0.004 % of full scale
-or less. In the whole-circuit function bench the ADC keeps converting through all three changes,
+or less, and 0.005 % or less with the sensor at 0.50 or 0.75 V or over mismatch (rows
+gain_change_overshoot_low, _high and _mismatch). In the whole-circuit function bench the ADC keeps converting through all three changes,
 and every sample tracked while ready is high is within the error of row function.
 
 Typical curves
@@ -183,8 +188,8 @@ Differential step response at gain 2 (bench step, ADC switch closed).
 
 THD of the ADC's samples against the differential output amplitude on the model at tt and
 ss_cold (bench model_sweeps, ``make model-sweeps``), at 20 kHz for gains 2 and 8 and at 100 kHz
-for gain 8. At gain 8, 20 kHz and 0.8 Vpp the model reads -85.9 dB at tt and -70.1 dB at
-ss_cold, against -85.5 and -70.5 dB on the transistors in row thd. The specification's -60 dB
+for gain 8. At gain 8, 20 kHz and 0.8 Vpp the model reads -85.6 dB at tt and -70.1 dB at
+ss_cold, against -85.2 and -70.3 dB on the transistors in row thd. The specification's -60 dB
 holds at 20 kHz to 1 Vpp at both corners; at 100 kHz and ss_cold it is crossed near 0.7 Vpp.
 
 Model
@@ -203,23 +208,23 @@ that the fit does not set.
 =================================================  ====================  ====================  ====================
 figure, transistors / model                        tt                    ss_cold               ff_hot
 =================================================  ====================  ====================  ====================
-gain-8 bandwidth (kHz)                             638.4 / 641.9         537.7 / 541.0         749.1 / 753.2
-gain-4 bandwidth (kHz)                             819.0 / 823.2         668.4 / 672.0         1008.4 / 1013.3
-input-referred noise, 100 Hz to 100 kHz (uV)       10.45 / 10.46         10.19 / 10.21         11.05 / 11.05
-phase margin at gain 2 (deg)                       78.9 / 78.5           82.5 / 82.0           75.4 / 75.0
-0.1 % settling, gain 2, 0.8 V step (us)            1.190 / 1.190         1.506 / 1.505         0.907 / 0.911
-THD, gain 8, 100 kHz, 0.8 Vpp (dB)                 -78.86 / -79.45       -57.65 / -57.29       -81.38 / -82.11
-1 % settling, 20 mV step on vcm (us)               0.231 / 0.233         0.295 / 0.300         0.302 / 0.312
+gain-8 bandwidth (kHz)                             633.8 / 637.3         534.4 / 537.2         742.3 / 746.5
+gain-4 bandwidth (kHz)                             815.1 / 819.4         665.8 / 668.9         1002.2 / 1007.2
+input-referred noise, 100 Hz to 100 kHz (uV)       10.52 / 10.53         10.25 / 10.27         11.13 / 11.13
+phase margin at gain 2 (deg)                       79.2 / 78.7           82.7 / 82.4           75.6 / 75.3
+0.1 % settling, gain 2, 0.8 V step (us)            1.188 / 1.188         1.506 / 1.503         0.904 / 0.909
+THD, gain 8, 100 kHz, 0.8 Vpp (dB)                 -78.68 / -79.30       -57.53 / -57.31       -81.19 / -81.89
+1 % settling, 20 mV step on vcm (us)               0.233 / 0.233         0.297 / 0.299         0.303 / 0.312
 =================================================  ====================  ====================  ====================
 
-The figures come from ``signoff sim signoff/sahla.toml model`` at each corner, with the extracted
-core on the transistor side. The README gives the fitted block figures.
+The figures come from the model bench of ``signoff run signoff/sahla.toml`` at each corner, with
+the extracted core on the transistor side. The README gives the fitted block figures.
 
 Layout
 ------
 
 The OTA pair, its bulk-driven loads and the error pair (sahla_core) are drawn in common centroid
-with dummies, 37.89 by 46.98 um: the two pairs and the mirror (loads, diode and dummy diode, each
+with dummies, 37.89 by 53.57 um: the two pairs and the mirror (loads, diode and dummy diode, each
 in n-wells of its own) each on one centroid, read from the extraction. The other cells are not
 drawn.
 

@@ -159,7 +159,88 @@ against the 1 % of row gain_change_overshoot, where the first drawing with plain
 0.38 %. A run of the gainchange bench at ff_hot with the tap switches at their old 1.8 um read
 0.82 %, so the wider switches add 0.05 points, and with sahla_core from its schematic the row
 reads 0.63 %, so the new drawing's wiring adds 0.24 points. The rest of the rise was not taken
-apart further.
+apart further. Since the output reservoir (noise that the ADC samples, below) the bench reads the
+ADC's side of it, where the gain_change_overshoot rows read 0.005 % or less at both ends of the
+sensor's range and over mismatch; at the OTA outputs the same changes overshoot by 0.41 % at
+ff_hot and 0.28 % at tt (a copy of the bench that reads them, schematic netlists, not kept).
+
+Common-mode loop sign against a replica offset
+----------------------------------------------
+
+The replica loops above kept the sign by a margin of a few millivolts. A gate offset of +4.5 mV
+on the OTA replica inputs (sahla_bias M11 and M12), as a gradient or well-proximity difference
+between them and the pair could give, turned the signed loop gain at 10 Hz to -177 at ss_cold with
+the sensor at 0.50 V (design review, case 28). The replica's drain then sat at the tail's, the
+over-cancellation was gone, and the inner loop L of T = T0/(1 - L) crossed 1. The crossing lies
+where the cancellation is exact, whatever the tail's output conductance, because T0 and L share
+the first stage's common-mode impedance and the second stage, which give L thousands of times
+the tail's residual conductance. The conductance sets how fast T falls on the safe side: with the
+replica offset by d, T is near C/(d0 - d), where d0 is the offset of exact cancellation. At
+ss_cold and 0.50 V the tail drain sat at 48 mV at gain 2, about 2 thermal voltages, where the
+tail's conductance changes steeply with its drain voltage, so C was small (near 200 mV) and d0
+only about +3.7 mV. Five designs were run with the bench tailoffset (the loop bench's
+common-mode runs at gain 2, the replica inputs' threshold shifted in the bench; ``signoff sim``
+at each corner, the core extracted for attempt 1, schematic netlists with the pair's body changed
+in a copy for attempts 2 to 5):
+
+1. The OTA tail as lvt 200/1 in weak inversion, replica unit lvt 50/1, instead of the standard
+   64/2 and 16/2. At 48 mV of drain voltage and ss_cold its output conductance over its current
+   is 7.5 /V against 13.2 /V (a bench of the tail alone, not kept). With the replica offset by
+   +5 and -5 mV the signed gain at 0.50 V read +155.6 and +14.3 at ss_cold (was -129 and +22),
+   +180 and +48.8 at tt, +389 and +178 at ff_hot, but psrr_common_mode_low read 38.2 dB at
+   ss_cold against 40 dB (``signoff run``, extracted core): the supply's ripple reaches the
+   output common mode through the same small loop gain.
+2. The pair's body forward-biased at 0.3 vdd by a divider, as an isolated p-well allows: the tail
+   drain rose from 48 to 103 mV at ss_cold and 0.50 V, but the replica inputs, still on the
+   substrate, now sat some 50 mV of gate-source voltage above the pair and over-cancelled by as
+   much: +7.1 and +4.3 with the replica offset by +5 and -5 mV, and psrr_cm at 0.50 V 31.4 dB.
+3. The replica inputs' body on the pair's as well: +1147 and +225 at ss_cold and 0.50 V, and
+   psrr_cm 50.0 dB there, but at ff_hot with the sensor at 0.75 V the loop read -1369 and -3374.
+   With tail and replica near saturation the cancellation rests on second-order terms, and there
+   d0 fell to about -8 mV. The same pair with a plain mirror tail and no replica read -58 to
+   -113 at every corner, so a tail with drain headroom does not give the sign by itself.
+4. As 3, with the replica inputs at twice the pair's current density (2 x 12/1 in the pair's
+   6 um fingers, for 2 x 20/1 at 1.2 times): the replica drain sits 22 to 32 mV below the tail's
+   with the sensor at 0.50 V, which moves d0 above +5 mV at every corner and range end, while the
+   tail's headroom keeps C large.
+   With the replica offset by +5 and -5 mV the signed gain reads +94 and +53 at ss_cold, +233
+   and +151 at tt, +400 and +299 at ff_hot with the sensor at 0.50 V, and 1286 or more at
+   0.75 V; psrr_cm at 0.50 V reads 42.3 dB at ss_cold (schematic). This is built.
+5. As 4, with the replica unit M13 at 25/0.5 instead of 50/1, for a larger output conductance
+   that would over-cancel by a ratio where both devices are in saturation: its lower threshold
+   took the tail current down, the loop gain at 10 Hz fell below 0.01 and psrr_cm to 0 dB
+   (schematic). Not built.
+
+At 0.75 V the tail and the replica are deep in saturation, and d0 comes from second-order terms:
+the built design reads +8677 with +5 mV and -17781 with +10 mV at ff_hot (schematic), so d0 lies
+between, and at the crossing ff_passives_high of ``make crossings`` the +5 mV run reads -58335
+(signoff/pending). A replica that over-cancels by a ratio of output conductances at equal
+thresholds, for example a tail of two series devices against a single replica unit, was not
+tried.
+
+The built design keeps the lvt tail of attempt 1 and adds an isolated p-well under the OTA pair
+and its row dummies in the drawn core (a deep n-well ringed by an n-well on vdd), a new core port
+body, and in sahla_bias a divider of 350 and 150 kOhm with 0.5 pF that holds body at 0.3 vdd
+(0.34 to 0.38 V over the corners). It costs 2.4 uA of supply current. The pair's source-body
+junction is forward-biased by up to 0.24 V (ss_cold, sensor at 0.50 V), and it carries 0.55 nA
+at most (ff_hot), from the operating point of the schematic. The replica
+inputs, which in sahla_bias share the pair's body, need an isolated p-well of their own when that
+cell is drawn. The four rows cm_loop_gain_offset_plus_low, _plus_high, _minus_low and
+_minus_high (10 or more) hold the sign with the replica offset both ways at both ends of the
+range, and the planted fault replica_body_on_substrate, which leaves the replica inputs' body on
+vss as in attempt 2, fails cm_loop_gain_offset_plus_low. With the pair's headroom the lvt tail is
+no longer needed for the sign, but it keeps margin: the standard 64/2 tail in the built design
+reads +44.8 and +24.4 at ss_cold and 0.50 V with the replica offset by +5 and -5 mV (schematic).
+The extracted figures are in the README's results.
+
+To draw the isolated p-well the OTA pair moved 5.3 um down, so that its deep n-well keeps the
+4.5 um that the kit asks from the mirror's n-wells, inside a ring n-well on vdd and a new
+substrate ring on vss; its row dummies, whose gate is on vss, take their gates out in metal2 to
+that ring. The core grew from 37.89 x 46.98 um (1780.1 um2) to 37.89 x 53.57 um (2029.8 um2),
+and its extracted wiring from 421.0 to 556.5 fF, most of the rise on body (54 fF to vdd through
+the deep n-well and about 10.6 fF to each of inp and inn); stage1p and stage1n carry 59.20 and
+59.02 fF. The mirror ratio at 70 C still reads 1.028 to 1.029 (``signoff run
+signoff/sahla_core.toml``).
 
 Current-source headroom
 -----------------------
@@ -171,11 +252,11 @@ of the dc bench that prints them, not kept), at the worst of the three corners:
 =====================================  ============  ========  ===========
 device                                 worst corner  Vds (mV)  margin (mV)
 =====================================  ============  ========  ===========
-OTA tail (sahla_bias M2)               ss_cold       104       30
+OTA tail (sahla_bias M2)               ss_cold       104       59
 error tail (sahla_bias M3)             ss_cold       93        18
-OTA replica tail (sahla_bias M13)      ss_cold       101       26
+OTA replica tail (sahla_bias M13)      ss_cold       98        54
 error replica tail (sahla_bias M15)    ss_cold       92        17
-OTA replica input (sahla_bias M11)     ff_hot        392       333
+OTA replica input (sahla_bias M11)     ff_hot        208       148
 error replica input (sahla_bias M14)   ff_hot        402       340
 tail feeds (sahla_bias M9, M10)        ss_cold       492       260
 feed sink (sahla_bias M7)              ss_cold       241       168
@@ -189,11 +270,15 @@ OTA pair                               ss_cold       335       290
 error pair                             ss_cold       768       721
 =====================================  ============  ========  ===========
 
-The tails are the tightest, but their replica loops hold their currents into triode. With the
-sensor at 0.50 V, the low end of its accepted range, the OTA tail has 29 mV of Vds at ss_cold,
-73 mV below Vdsat, and still carries four feeds, and the output common mode is within 1 mV. At
-0.45 V the feed into the tail gate runs out of headroom, and the output common mode falls by
-31 mV at ss_cold (a run of the cmrange bench with the low end moved, schematic, not kept).
+The three OTA tail rows are of the lvt tail, before the pair's body was forward-biased (entry
+above), from the operating point of the loop bench at gain 2 (a copy that prints them, not
+kept); its Vdsat in weak inversion is 45 to 55 mV. With the body bias the tail drain sits 57 mV
+higher at ss_cold. The tails are the tightest, but their replica loops hold their currents into
+triode. With the sensor at 0.50 V, the low end of its accepted range, the OTA tail has 105 mV of
+Vds at ss_cold (gain 2) and the output common mode is within 1 mV. Below the range the
+replica's over-cancellation grows, and the output common mode moves by +15 mV at 0.45 V,
++67 mV at 0.40 V and -51 mV at 0.35 V at ss_cold (runs of the cmrange bench with its ends
+moved, schematic, not kept; with the standard tail and no body bias it fell by 31 mV at 0.45 V).
 Before the replica loops the accepted range began at 0.57 V, and the output common mode fell by
 26 mV at 0.50 V.
 
@@ -306,6 +391,14 @@ clamp_open (the clamp's gates on vss) was not caught: 0.69 us at ss_cold. The be
 OTA outputs themselves (xdut.xamp.outp and outn), and with the clamp open the outputs stay
 latched near vss at ss_cold (40 us, the end of the run).
 
+With the OTA pair's body forward-biased (common-mode loop sign against a replica offset, above)
+the pair conducts at the low inputs that held outputs give it with the sensor at 0.6 V, and the
+fault clamp_open started at every corner in the faults check of ``signoff run
+signoff/sahla.toml``, which then failed. The second state remains where the inputs start lowest:
+with the sensor at 0.50 V, gain 2 and the OTA outputs held, the clamp-open circuit stays latched
+at ss_cold (40 us), while the design settles in 1.60 us. The start-up bench now runs that case
+as a fifth run (g2_held_low), and the fault fails row startup again.
+
 Drawing the core
 ----------------
 
@@ -354,7 +447,7 @@ cell's:
 =============  ===========  =======  ======  ======
 group          device       fingers  x (um)  y (um)
 =============  ===========  =======  ======  ======
-OTA pair       M1, M2       16 each  0.000   0.000
+OTA pair       M1, M2       16 each  0.000   -5.300
 error pair     M5, M6       16 each  0.000   32.800
 mirror         M3, M4, M7   10 each  0.000   17.400
 mirror         M8 (dummy)   10       0.000   17.400
@@ -539,3 +632,14 @@ with hand analysis.
 - crossings/table.py joined every value of a corner into its cell, which suits the two ends of a
   3 sigma row but wrote all 20 samples of psrr_mismatch into one cell. A row over every sample
   now gives its least and greatest.
+- The first offset runs set the replica inputs' threshold shift with ``alter ...[delvto] = x``.
+  Even x = 0 turned the signed loop gain at ss_cold and 0.50 V from +60 to -15, because the
+  kit's instances already carry a delvto of their own from the corner and mismatch models (21 mV
+  on M11 at ss_cold), which the alter replaced. Bench tailoffset reads each instance's delvto
+  first and adds the offset to it.
+- The gain-change bench first ran its transient three times in one ngspice session, once for
+  each sensor level. d_cosim's Icarus simulation runs only once ("This VVP simulation has already
+  run and can not be reused"): the second transient at tt read no gain change at all, and at
+  ss_cold and ff_hot it hung. The netlist and control of the bench are now in
+  benches/gainchange_common.sp, which gainchange, gainchange_low and gainchange_high include
+  with their own sensor level, one transient each.

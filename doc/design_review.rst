@@ -9,14 +9,22 @@ signed-off design was reviewed once more from its drawn core, the extraction, th
 waveforms and the model (cases 17 to 23). The third gain, the strings at half their resistance
 and the output reservoir were reviewed by simulation against the same requirements after they
 were built (cases 24 to 26). The set-up from a clean clone was reviewed by running it with
-both pythons of this machine (case 27). The table keeps each fault that was shown, the fix in
-the design, and the run that covers it. Every figure in the fix and covered-by columns comes from
-``signoff run signoff/sahla.toml`` of the design as it now stands, with the drawn sahla_core
-extracted and the other cells from their schematics, or from ``signoff run
-signoff/sahla_core.toml`` where the row is the core's. Failing cases of 13 to 16 come from
-``signoff sim`` runs at tt on the same netlists, of the benches as they then were and of variants
-of them (another sensor level, a mutated copy of the logic); those of 17 to 23 from the design as
-it was reviewed. Those of case 27 come from the make runs that it names.
+both pythons of this machine (case 27). The common-mode loop was reviewed once more by running
+its benches with small changes (an offset on the replica inputs, the sensor at both ends of its
+range) and by reading the schematics' comments (cases 28 to 34), and the planted faults were run
+again on the result (case 35). The table keeps each fault that was shown, the fix in the design,
+and the run that covers it. Every figure in the fix and covered-by columns of cases 1 to 27
+comes from ``signoff run signoff/sahla.toml`` of the design before the OTA pair's body bias (as
+at commit 2f59a0e), and of cases 28 to 35 from the same run of the design as it now stands, with
+the drawn sahla_core extracted and the other cells from their schematics, or from ``signoff run
+signoff/sahla_core.toml`` where the row is the core's; the README's results give the present
+figures of every row. Failing cases of 13 to 16 come from ``signoff sim`` runs at tt on the same
+netlists, of the benches as they then were and of variants of them (another sensor level, a
+mutated copy of the logic); those of 17 to 23 from the design as it was reviewed. Those of case
+27 come from the make runs that it names, those of cases 28 to 34 from ``signoff sim`` runs of
+the design before the pair's body bias, of the benches and of copies of them, and that of case 35
+from the faults check of ``signoff run signoff/sahla.toml`` and a ``signoff sim`` run of a copy
+with the fault applied. Where a fix column names a run of a bench copy, the figure is that run's.
 
 .. list-table::
    :header-rows: 1
@@ -295,3 +303,98 @@ it was reviewed. Those of case 27 come from the make runs that it names.
        and read row function at 0.057556 % at tt (20 samples judged). After the fit's change,
        pytest in an environment on Debian's python3 with the apt packages: 326 passed.
        ``.ci/run`` on a clean clone with the short PATH: see the README's CI line.
+   * - 28
+     - Loop bench with an offset in series with the gates of the OTA replica inputs (sahla_bias
+       M11 and M12), at ss_cold with the sensor at 0.50 V: the signed common-mode loop gain at
+       10 Hz read +19 at -6 mV, +60 at 0, +713 at +3 mV, -177 at +4.5 mV and -81 at +6 mV, so a
+       few millivolts of gradient between the replica and the pair would give the opened loop a
+       right-half-plane pole again. The replica's drain sat only 1.4 mV below the tail's, not the
+       5 mV that its comment gave, and the tail's drain at 48 mV (gain 2) made the cancellation
+       steep. 20 mismatch samples alone read +40.6 to +262, so no row saw it.
+     - serious
+     - The OTA pair's body is an isolated p-well on a deep n-well, held at 0.3 vdd by a divider
+       in sahla_bias (2.4 uA), which gives the tail 57 mV more drain voltage at ss_cold; the
+       replica inputs (2 x 12/1 in the pair's 6 um fingers, their body on the pair's) run at
+       twice the pair's current density, so they over-cancel by 22 to 32 mV of drain voltage;
+       the OTA tail is lvt 200/1 in weak inversion. Four attempts are in the design notes
+       (common-mode loop sign against a replica offset). Bench tailoffset shifts the replica
+       inputs' threshold by 5 mV either way in the bench only.
+     - Rows cm_loop_gain_offset_plus_low, _plus_high, _minus_low and _minus_high (10 or more,
+       every corner), at tt, ss_cold and ff_hot: +233, +95.9 and +409 with +5 mV and +151,
+       +53.7 and +304 with -5 mV at 0.50 V; +1581, +1649 and +8501 with +5 mV and +1321, +1298
+       and +2426 with -5 mV at 0.75 V. Fault replica_body_on_substrate fails
+       cm_loop_gain_offset_plus_low.
+   * - 29
+     - psrr bench with the sensor's common mode moved: the output common mode's rejection of vdd
+       ripple at 10 kHz, gain 8, read 36.8 dB at ss_cold with the sensor at 0.50 V (36.3 to
+       37.3 dB over 10 mismatch samples), 43.7 at tt and 50.6 at ff_hot, against the project's
+       40 dB; at 0.75 V 51.2 dB. Only 0.6 V was a row.
+     - serious
+     - The same root as case 28: the small common-mode loop gain with the tail near triode. The
+       forward-biased pair of case 28 raises it; the lvt tail alone gave 38.2 dB.
+     - Rows psrr_common_mode_low and psrr_common_mode_high (40 dB or more, every corner):
+       50.4, 42.5, 52.8 and 52.5, 50.0, 53.0 dB (tt, ss_cold, ff_hot).
+   * - 30
+     - gainchange at ff_hot read an overshoot of 0.925 % with the sensor at 0.75 V and 0.846 %
+       at 0.50 V against the project's 1 %, and 0.774 to 0.970 % over 10 mismatch samples at
+       0.6 V (mean plus 3 sigma near 1.06 %); only the nominal 0.6 V run was a row. The overshoot
+       had risen from 0.38 to 0.87 % with the replica loops, the 4 um tap switches and the drawn
+       core's wiring, and its cause was left open.
+     - moderate
+     - The output reservoir (case 26) takes it out: the tap change puts its step on the OTA
+       outputs, and the 20 kOhm and 3 pF across the outputs keep it from the ADC's inputs, where
+       the bench reads. A copy of the bench that reads the OTA outputs instead gives 0.41 % at
+       ff_hot and 0.28 % at tt (schematic netlists, not kept). The bench's common part is
+       included by gainchange (0.6 V), gainchange_low (0.50 V) and gainchange_high (0.75 V),
+       since d_cosim runs once in an ngspice session.
+     - Rows gain_change_overshoot_low, gain_change_overshoot_high (every corner) and
+       gain_change_overshoot_mismatch (20 samples, 3 sigma), 1 % or less: 0.0018, 0.0004 and
+       0.0033 % at 0.50 V, 0.0023, 0.0005 and 0.0047 % at 0.75 V (tt, ss_cold, ff_hot), and
+       0.0023 % at 3 sigma.
+   * - 31
+     - The loop bench computed the common-mode phase margin with the sensor at 0.50 and 0.75 V
+       but printed neither: 66.7 degrees at ss_cold and 64.2 at ff_hot at 0.50 V, with the
+       crossover at 3.7 MHz, near the OTA replica loop's 4.1 MHz.
+     - minor
+     - The loop bench prints cm_phase_margin_low_deg and cm_phase_margin_high_deg and their
+       crossovers.
+     - Rows cm_phase_margin_low and cm_phase_margin_high (50 degrees or more, every corner):
+       73.5, 79.0, 68.5 and 72.0, 76.9, 66.8 degrees.
+   * - 32
+     - The gain-change bench's gain-error figures read a 50 mV DC input, so they carry the input
+       offset: -3.8 to +5.0 % over 10 mismatch samples, while their rows named only the gain.
+     - minor
+     - Their about texts say that they carry the offset; the gain rows of the ac bench judge the
+       gain without it.
+     - Rows gain_change_gain_error_g2, _g4 and _g8 (nominal, within ±2 %).
+   * - 33
+     - Comments that no longer held: sahla_core gave the pair gm/Id near 24 at 9 uA (it runs at
+       10 uA) and the tail drain 0.1 V at ss_cold (29 mV at 0.50 V and gain 8); sahla_bias called
+       its vbg replica M6 (28/0.7 in 4.67 um fingers) half the diode (55/0.7 in 5.5 um fingers)
+       and put the replica tail about 5 mV below the tail (1.4 mV at ss_cold).
+     - minor
+     - M6 is five 5.5/0.7 fingers (27.5/0.7), a unit-matched half of the diode. The comments give
+       the present figures.
+     - Read in the schematics; row output_cm (vbg through M6): -1.36, -1.76, -0.52 mV.
+   * - 34
+     - The error replica input (sahla_bias M14, 32/1 on the reference net) loads the reference
+       network alone, about 134 fF of gate capacitance at tt, which seemed to undo the capacitive
+       match between the sense and reference networks that the common-mode step relies on.
+     - minor
+     - None. A run of the step bench with a capacitor added on the sense node to balance it made
+       the step worse: with 37 fF (M14's load with its source following) the overshoot read 1.8,
+       1.1 and 3.1 % and the 1 % settling 0.50, 0.45 and 0.52 us at tt, ss_cold and ff_hot; with
+       134 fF 5.3, 4.0 and 7.2 % and 1.10, 1.22 and 0.96 us (``signoff sim``, extracted core,
+       before the body bias of case 28, a bench copy not kept). The networks as built are closer
+       to balance than either.
+     - Rows cm_step_overshoot (10 % or less) and cm_step_settling (1 us or less): 0.47, 0.02, 1.52 %
+       and 0.23, 0.30, 0.30 us.
+   * - 35
+     - After the pair's body bias of case 28, the planted fault clamp_open (the start-up clamp's
+       gates on vss) no longer failed row startup: every run of the start-up bench, all with the
+       sensor at 0.6 V, started without the clamp. With the sensor at 0.50 V, gain 2 and the OTA
+       outputs held through the ramp, the clamp-open circuit stayed latched at ss_cold (40 us).
+     - moderate
+     - The start-up bench runs that case as well (g2_held_low); the clamp is unchanged.
+     - Row startup (20 us or less, every corner), which takes the slowest of the five runs:
+       1.41, 1.67 and 1.11 us at tt, ss_cold and ff_hot; fault clamp_open fails it.

@@ -24,9 +24,15 @@ Both tail current sources, of the OTA pair and of the error pair, sit in sahla_b
 against their drain voltage by replica loops. Each loop passes a 5 uA feed through a replica of
 its pair's input device (gates on the OTA inputs, or on the reference net for the error pair)
 into one tail unit, and sets the tail's gate so that the unit carries the feed with its drain
-where the tail's drain is. The tail current then does not follow the input common mode, so the
-common-mode loop opened at its sense node holds no inner positive loop, and the sensor's common
-mode may range from 0.50 to 0.75 V.
+where the tail's drain is. The OTA pair sits in an isolated p-well on a deep n-well, held at 0.3
+vdd by a divider in sahla_bias, and this forward body bias lowers its gate-source voltage by
+about 50 mV, which the tail gets as drain voltage. The OTA tail is an lvt device in weak
+inversion (200/1), and its replica inputs, whose body is on the pair's, run at twice the pair's
+current density, so the replica over-cancels the tail's output conductance: the tail current
+falls slightly as the input common mode rises, and the inner loop that the feedback strings close
+through the tail is weak and negative. The common-mode loop keeps its sign with the replica
+offset by 5 mV either way against the pair (design notes, common-mode loop sign against a replica
+offset). The sensor's common mode may range from 0.50 to 0.75 V.
 
 ```
  vinp/vinn ──► sahla_feedback (x2) ── tap ──► sahla_core ──► sahla_stage2 ── outp/outn ──► sahla_reservoir ──► voutp/voutn ──► ADC
@@ -36,7 +42,7 @@ mode may range from 0.50 to 0.75 V.
                    ▲                         pair, diodes    start-up clamp      │
  sel2, sel4, ──► sahla_switch                    ▲  ◄──── cms ──── sahla_cmsense ◄┘
  sel8                                            │
- ibias ──────► sahla_bias ── tail, etail (replica loops), nbias, vbg (mirror gate replica)
+ ibias ──────► sahla_bias ── tail, etail (replica loops), nbias, vbg (mirror gate replica), body
 ```
 
 Each string runs from the sensor through R1 to tap A (gain 8), R2a to tap C (gain 4), R2b to tap
@@ -133,12 +139,14 @@ corner, within the gain pin's synchroniser), with no DRC or antenna violation af
 
 ## Sensor common-mode range
 
-The sensor's common mode may lie from 0.50 to 0.75 V. At 0.50 V the OTA tail has 29 mV of Vds at
-ss_cold, below its Vdsat, and its replica loop still holds its current. At 0.45 V the feed into
-the tail's gate runs out of headroom and the output common mode falls by 31 mV at ss_cold
-(design notes, current-source headroom). The project rows sensor_cm_low_* (0.50 V) and
-sensor_cm_high_* (0.75 V) hold the gain errors and the output common mode at both ends at every
-corner, and the tap switch and common-mode loop gain rows are taken at both ends too.
+The sensor's common mode may lie from 0.50 to 0.75 V. At 0.50 V the OTA tail has 105 mV of Vds
+at ss_cold (gain 2), near its saturation with the pair's forward body bias, and its replica loop
+holds its current. Below the range the replica's over-cancellation grows: the output common mode
+moves by +15 mV at 0.45 V and +67 mV at 0.40 V at ss_cold, and falls by 51 mV at 0.35 V (runs of
+the cmrange bench with its ends moved, schematic netlists, not kept). The project rows
+sensor_cm_low_* (0.50 V) and sensor_cm_high_* (0.75 V) hold the gain errors and the output common
+mode at both ends at every corner, and the tap switch, common-mode loop gain and phase margin,
+common-mode supply rejection and gain-change overshoot rows are taken at both ends too.
 
 ## Results
 
@@ -148,65 +156,76 @@ from their schematics. The source column says so as "extracted core". Mismatch r
 seeded samples at tt and give the worst end of mean ± 3 sigma. Rows from
 tap_switch_resistance_low down are the project's own. The run ends in SIGNOFF PASS. The pending
 list (signoff/pending) holds, under keys of the project's own, the parts not built yet (the
-layout of the other cells and of the whole IP, and the chopped input stage) and one goal that is
+layout of the other cells and of the whole IP, and the chopped input stage), one goal that is
 not met: every gain within ±1 % at every corner, crossing and 3 sigma, which gain 8 misses (design
-notes, gain-error budget).
+notes, gain-error budget), and the misses of `make crossings` beyond the sign-off corners (below).
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| gain_error_g2 | within ±2 % | +0.06 % | +0.27 % | -0.25 % | extracted core |
-| gain_error_g8 | within ±2 % | +0.14 % | +0.74 % | -0.75 % | extracted core |
-| gain_error_g2_mismatch | within ±2 % (3 sigma) | -0.06 to +0.18 % | | | extracted core |
-| gain_error_g8_mismatch | within ±2 % (3 sigma) | -0.20 to +0.43 % | | | extracted core |
-| thd (gain 8, 20 kHz, 0.8 Vpp) | -60 dB or less | -85.5 dB | -70.5 dB | -86.5 dB | extracted core |
-| bandwidth_g8 | 400 kHz or more | 638 kHz | 538 kHz | 749 kHz | extracted core |
-| noise_g8 (100 Hz to 100 kHz) | 25 uVrms or less | 10.4 uV | 10.2 uV | 11.0 uV | extracted core |
-| output_cm | within ±15 mV | -2.26 mV | -2.41 mV | -1.76 mV | extracted core |
-| output_cm_mismatch | within ±15 mV (3 sigma) | -9.4 to +4.9 mV | | | extracted core |
-| junction_current (70 C) | 1 % or less | 0.023 % | 0.038 % | 0.012 % | extracted core |
-| supply_current | 300 uA or less | 128.5 uA | | | extracted core |
-| dm_phase_margin (gain 2) | 50 degrees or more | 78.9 | 82.5 | 75.4 | extracted core |
-| cm_phase_margin | 50 degrees or more | 72.5 | 77.4 | 67.8 | extracted core |
+| gain_error_g2 | within ±2 % | +0.05 % | +0.25 % | -0.27 % | extracted core |
+| gain_error_g8 | within ±2 % | +0.11 % | +0.69 % | -0.79 % | extracted core |
+| gain_error_g2_mismatch | within ±2 % (3 sigma) | -0.16 to +0.27 % | | | extracted core |
+| gain_error_g8_mismatch | within ±2 % (3 sigma) | -0.21 to +0.43 % | | | extracted core |
+| thd (gain 8, 20 kHz, 0.8 Vpp) | -60 dB or less | -85.2 dB | -70.3 dB | -86.2 dB | extracted core |
+| bandwidth_g8 | 400 kHz or more | 634 kHz | 534 kHz | 742 kHz | extracted core |
+| noise_g8 (100 Hz to 100 kHz) | 25 uVrms or less | 10.5 uV | 10.3 uV | 11.1 uV | extracted core |
+| output_cm | within ±15 mV | -1.36 mV | -1.76 mV | -0.52 mV | extracted core |
+| output_cm_mismatch | within ±15 mV (3 sigma) | -9.3 to +6.0 mV | | | extracted core |
+| junction_current (70 C) | 1 % or less | 0.017 % | 0.029 % | 0.009 % | extracted core |
+| supply_current | 300 uA or less | 131.4 uA | | | extracted core |
+| dm_phase_margin (gain 2) | 50 degrees or more | 79.2 | 82.7 | 75.6 | extracted core |
+| cm_phase_margin | 50 degrees or more | 72.8 | 77.7 | 67.9 | extracted core |
 | dm_step_ringing | 2 % or less | 0 % | 0 % | 0 % | extracted core |
-| cm_step_ringing | 2 % or less | 0.021 % | 0.084 % | 0.004 % | extracted core |
-| startup | 20 us or less | 1.41 us | 1.67 us | 1.12 us | extracted core |
-| function_typical, function | 1 % or less | 0.06 % | 0.33 % | 0.34 % | extracted core |
-| offset_sigma (stretch) | 2 mV or less | 1.16 mV | | | extracted core |
-| dynamic_range (stretch) | 65 dB or more | 70.6 dB | 70.7 dB | 70.2 dB | model |
-| model_bandwidth | within ±15 % | +0.55 % | +0.61 % | +0.55 % | model against extracted core |
+| cm_step_ringing | 2 % or less | 0.017 % | 0.060 % | 0.004 % | extracted core |
+| startup | 20 us or less | 1.41 us | 1.67 us | 1.11 us | extracted core |
+| function_typical, function | 1 % or less | 0.04 % | 0.30 % | 0.36 % | extracted core |
+| offset_sigma (stretch) | 2 mV or less | 1.41 mV | | | extracted core |
+| dynamic_range (stretch) | 65 dB or more | 70.5 dB | 70.7 dB | 70.1 dB | model |
+| model_bandwidth | within ±15 % | +0.56 % | +0.52 % | +0.57 % | model against extracted core |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL in Icarus |
 | flow_setup_slack, flow_hold_slack | 0 ns or more | 1.147, 0.109 ns | | | routed layout, slow and fast libraries |
 | flow_drc, flow_antenna | 0 | 0, 0 | | | routed layout |
 | tap_switch_resistance_low (sensor at 0.50 V) | 2 kOhm or less | 0.31 kOhm | 0.49 kOhm | 0.27 kOhm | schematic (switch bench) |
 | tap_switch_resistance_high (sensor at 0.75 V) | 2 kOhm or less | 0.42 kOhm | 1.31 kOhm | 0.31 kOhm | schematic (switch bench) |
-| ota_open_loop_hd3 (0.2 V per side) | -50 dB or less | -62.5 dB | -60.3 dB | -62.9 dB | extracted core |
-| gain_error_g4 | within ±2 % | +0.09 % | +0.42 % | -0.42 % | extracted core |
-| gain_error_g4_mismatch | within ±2 % (3 sigma) | -0.10 to +0.26 % | | | extracted core |
-| bandwidth_g4 | 400 kHz or more | 819 kHz | 668 kHz | 1008 kHz | extracted core |
-| thd_g4 (gain 4, 20 kHz, 0.8 Vpp) | -60 dB or less | -89.7 dB | -71.0 dB | -90.8 dB | extracted core |
-| dm_phase_margin_g4 | 50 degrees or more | 85.0 | 88.0 | 81.7 | extracted core |
-| gain_change_gain_error_g4 | within ±2 % | +0.08 % | +0.42 % | -0.42 % | extracted core |
-| sampled_noise (100 Hz to 100 MHz over 8) | 30 uVrms or less | 24.5 uV | 22.3 uV | 27.7 uV | extracted core |
-| cm_step_overshoot (20 mV on vcm) | 10 % or less | 0.44 % | 0 % | 1.53 % | extracted core |
-| cm_step_settling (to 1 %) | 1 us or less | 0.23 us | 0.29 us | 0.30 us | extracted core |
-| cm_phase_margin_well (kit's n-well diode on nd) | 50 degrees or more | 70.5 | 75.1 | 66.0 | extracted core |
-| cm_loop_gain_low (signed, 10 Hz, sensor at 0.50 V) | 10 or more | +55.7 | +60.3 | +127.9 | extracted core |
-| cm_loop_gain_high (signed, 10 Hz, sensor at 0.75 V) | 10 or more | +1796 | +2313 | +1267 | extracted core |
-| cm_loop_gain_magnitude_low, _high | 10 or more | 55.7, 1796 | 60.3, 2313 | 127.9, 1267 | extracted core |
-| sensor_cm_low_output_cm (0.50 V) | within ±15 mV | 0.66 mV | 0.45 mV | -0.48 mV | extracted core |
-| sensor_cm_high_output_cm (0.75 V) | within ±15 mV | -2.46 mV | -2.67 mV | -1.85 mV | extracted core |
-| sensor_cm_low_gain_error_g2, _g4, _g8 | within ±2 % | +0.08, +0.11, +0.19 % | +0.29, +0.45, +0.80 % | -0.23, -0.39, -0.70 % | extracted core |
-| sensor_cm_high_gain_error_g2, _g4, _g8 | within ±2 % | +0.04, +0.04, +0.06 % | +0.23, +0.35, +0.59 % | -0.28, -0.46, -0.83 % | extracted core |
-| gain_change_settling (margin before ready) | 0 us or more | 2.98 us | 2.73 us | 3.14 us | extracted core |
+| ota_open_loop_hd3 (0.2 V per side) | -50 dB or less | -62.3 dB | -59.9 dB | -62.8 dB | extracted core |
+| gain_error_g4 | within ±2 % | +0.07 % | +0.40 % | -0.44 % | extracted core |
+| gain_error_g4_mismatch | within ±2 % (3 sigma) | -0.21 to +0.35 % | | | extracted core |
+| bandwidth_g4 | 400 kHz or more | 815 kHz | 666 kHz | 1002 kHz | extracted core |
+| thd_g4 (gain 4, 20 kHz, 0.8 Vpp) | -60 dB or less | -89.4 dB | -70.9 dB | -90.5 dB | extracted core |
+| dm_phase_margin_g4 | 50 degrees or more | 85.1 | 88.1 | 81.9 | extracted core |
+| gain_change_gain_error_g4 | within ±2 % | +0.06 % | +0.39 % | -0.44 % | extracted core |
+| sampled_noise (100 Hz to 100 MHz over 8) | 30 uVrms or less | 24.4 uV | 22.2 uV | 27.5 uV | extracted core |
+| cm_step_overshoot (20 mV on vcm) | 10 % or less | 0.47 % | 0 % | 1.52 % | extracted core |
+| cm_step_settling (to 1 %) | 1 us or less | 0.23 us | 0.30 us | 0.30 us | extracted core |
+| cm_phase_margin_well (kit's n-well diode on nd) | 50 degrees or more | 70.8 | 75.5 | 66.1 | extracted core |
+| cm_loop_gain_low (signed, 10 Hz, sensor at 0.50 V) | 10 or more | +186.6 | +70.9 | +351.6 | extracted core |
+| cm_loop_gain_high (signed, 10 Hz, sensor at 0.75 V) | 10 or more | +1442 | +1458 | +3674 | extracted core |
+| cm_loop_gain_magnitude_low, _high | 10 or more | 186.6, 1443 | 70.9, 1458 | 351.6, 3674 | extracted core |
+| sensor_cm_low_output_cm (0.50 V) | within ±15 mV | -0.41 mV | 0.81 mV | -0.10 mV | extracted core |
+| sensor_cm_high_output_cm (0.75 V) | within ±15 mV | -1.54 mV | -2.05 mV | -0.45 mV | extracted core |
+| sensor_cm_low_gain_error_g2, _g4, _g8 | within ±2 % | +0.07, +0.09, +0.15 % | +0.28, +0.43, +0.76 % | -0.25, -0.42, -0.74 % | extracted core |
+| sensor_cm_high_gain_error_g2, _g4, _g8 | within ±2 % | +0.02, +0.02, +0.01 % | +0.19, +0.27, +0.44 % | -0.30, -0.49, -0.87 % | extracted core |
+| gain_change_settling (margin before ready) | 0 us or more | 2.98 us | 2.73 us | 3.13 us | extracted core |
 | gain_change_overshoot | 1 % or less | 0.002 % | 0.001 % | 0.004 % | extracted core |
-| gain_change_gain_error_g8, _g2 | within ±2 % | +0.12, +0.06 % | +0.72, +0.27 % | -0.76, -0.25 % | extracted core |
-| overload_recovery | 3.9 us or less | 1.03 us | 1.25 us | 0.87 us | extracted core |
-| psrr_common_mode (10 kHz) | 40 dB or more | 52.7 dB | 52.4 dB | 52.9 dB | extracted core |
-| psrr_mismatch (10 kHz, every sample) | 60 dB or more | 83.0 dB least | | | extracted core |
-| model_phase_margin (the model at gain 2) | 50 degrees or more | 78.5 | 82.0 | 75.1 | model |
-| model_settling (0.1 % of a 0.8 V step, gain 2) | within ±10 % | +0.01 % | -0.07 % | +0.45 % | model against extracted core |
-| model_thd_100k (gain 8, 100 kHz, 0.8 Vpp) | within ±2 dB | -0.59 dB | +0.36 dB | -0.73 dB | model against extracted core |
-| model_cm_settling (1 % of a 20 mV vcm step) | within ±25 % | +1.8 % | +1.6 % | +3.6 % | model against extracted core |
+| gain_change_gain_error_g8, _g2 | within ±2 % | +0.09, +0.05 % | +0.67, +0.25 % | -0.80, -0.27 % | extracted core |
+| overload_recovery | 3.9 us or less | 1.04 us | 1.25 us | 0.88 us | extracted core |
+| psrr_common_mode (10 kHz) | 40 dB or more | 52.4 dB | 49.6 dB | 53.0 dB | extracted core |
+| psrr_mismatch (10 kHz, every sample) | 60 dB or more | 79.4 dB least | | | extracted core |
+| cm_phase_margin_low (sensor at 0.50 V) | 50 degrees or more | 73.5 | 79.0 | 68.5 | extracted core |
+| cm_phase_margin_high (sensor at 0.75 V) | 50 degrees or more | 72.0 | 76.9 | 66.8 | extracted core |
+| cm_loop_gain_offset_plus_low (replica +5 mV, 0.50 V) | 10 or more | +233.1 | +95.9 | +409.5 | extracted core |
+| cm_loop_gain_offset_minus_low (replica -5 mV, 0.50 V) | 10 or more | +151.4 | +53.7 | +303.8 | extracted core |
+| cm_loop_gain_offset_plus_high (replica +5 mV, 0.75 V) | 10 or more | +1581 | +1649 | +8501 | extracted core |
+| cm_loop_gain_offset_minus_high (replica -5 mV, 0.75 V) | 10 or more | +1321 | +1298 | +2426 | extracted core |
+| psrr_common_mode_low (sensor at 0.50 V) | 40 dB or more | 50.4 dB | 42.5 dB | 52.8 dB | extracted core |
+| psrr_common_mode_high (sensor at 0.75 V) | 40 dB or more | 52.5 dB | 50.0 dB | 53.0 dB | extracted core |
+| gain_change_overshoot_low (sensor at 0.50 V) | 1 % or less | 0.0018 % | 0.0004 % | 0.0033 % | extracted core |
+| gain_change_overshoot_high (sensor at 0.75 V) | 1 % or less | 0.0023 % | 0.0005 % | 0.0047 % | extracted core |
+| gain_change_overshoot_mismatch | 1 % or less (3 sigma) | 0.0023 % | | | extracted core |
+| model_phase_margin (the model at gain 2) | 50 degrees or more | 78.7 | 82.4 | 75.3 | model |
+| model_settling (0.1 % of a 0.8 V step, gain 2) | within ±10 % | +0.03 % | -0.17 % | +0.55 % | model against extracted core |
+| model_thd_100k (gain 8, 100 kHz, 0.8 Vpp) | within ±2 dB | -0.61 dB | +0.23 dB | -0.70 dB | model against extracted core |
+| model_cm_settling (1 % of a 20 mV vcm step) | within ±25 % | +1.3 % | +1.0 % | +3.3 % | model against extracted core |
 
 The sampled noise is the whole output noise that the ADC folds into its first Nyquist band at
 256 kS/s, referred to the input at gain 8. Against a full-scale sine (0.8 Vpp differential at the
@@ -231,7 +250,7 @@ by the drain current of the error pair's device on that node (measure.junction, 
 vector from the simulated netlist, so it reads the extracted fingers as they come).
 
 `signoff run signoff/sahla_core.toml` judges the drawn core alone: zero DRC errors in KLayout
-and Magic, an LVS match, 421.0 fF of extracted wiring, an area of 1780.1 um², and the
+and Magic, an LVS match, 556.5 fF of extracted wiring, an area of 2029.8 um², and the
 bulk-driven mirror's current ratio at 70 C (row mirror_ratio, 0.95 to 1.05): 1.029 at tt, 1.028
 at ss_cold and 1.029 at ff_hot on the extraction. The diode and the loads are equal units with no
 trim, so the ratio carries the effect of the loads' larger source-to-drain voltage (design
@@ -239,43 +258,49 @@ review, case 6).
 
 The rows that moved with the extraction are below, at their worst corner, against a run of the
 same configuration with sahla_core simulated from its schematic, which has no wire loads
-(build/scratch/schematic.toml: signoff/sahla.toml without the core's layout, the planted faults
-and the model's benches, a copy that is not kept). The other rows moved by less than 1 % or, for
-the output common-mode rows, by 0.43 mV or less. The model's rows were not run on the schematic
-core, and the startup row is left out because that run used the start-up bench before its hold
-moved to the OTA outputs.
+(`signoff run --only spec` of a copy of signoff/sahla.toml without the core's layout and the
+planted faults, not kept). The other rows moved by less than 1 % or, for the output common-mode
+rows, by 0.5 mV or less. The gain-change overshoots (below 0.005 %) and the model's settling
+errors (below 1 %) moved by more in relative terms and are left out.
 
 | row | corner | schematic core | extracted core |
 |---|---|---|---|
-| dm_phase_margin | ff_hot | 76.4 | 75.4 |
-| cm_phase_margin | ff_hot | 70.7 | 67.8 |
-| cm_phase_margin_well | ff_hot | 68.8 | 66.0 |
-| cm_loop_gain_low | ss_cold | +51.7 | +60.3 |
-| cm_step_overshoot | ff_hot | 0.84 % | 1.53 % |
+| dm_phase_margin | ff_hot | 76.6 | 75.6 |
+| cm_phase_margin | ff_hot | 70.8 | 67.9 |
+| cm_phase_margin_well | ff_hot | 68.9 | 66.1 |
+| cm_phase_margin_low | ff_hot | 71.4 | 68.5 |
+| cm_phase_margin_high | ff_hot | 69.7 | 66.8 |
+| cm_loop_gain_low | ss_cold | +70.0 | +70.9 |
+| cm_step_overshoot | ff_hot | 0.83 % | 1.52 % |
 | cm_step_settling | ff_hot | 0.19 us | 0.30 us |
-| junction_current | ss_cold | 0.037 % | 0.038 % |
-| output_cm_mismatch | tt, 3 sigma | -10.5 mV | -9.4 mV |
-| gain_error_g8_mismatch | tt, 3 sigma | +0.41 % | +0.43 % |
-| gain_error_g4_mismatch | tt, 3 sigma | +0.33 % | +0.26 % |
-| offset_sigma | tt | 1.45 mV | 1.16 mV |
-| psrr_mismatch | tt, least sample | 82.8 dB | 83.0 dB |
+| startup | ss_cold | 1.58 us | 1.67 us |
+| junction_current | ss_cold | 0.028 % | 0.029 % |
+| output_cm_mismatch | tt, 3 sigma | -10.9 mV | -9.3 mV |
+| gain_error_g8_mismatch | tt, 3 sigma | +0.36 % | +0.43 % |
+| gain_error_g4_mismatch | tt, 3 sigma | +0.27 % | +0.35 % |
+| offset_sigma | tt | 1.15 mV | 1.41 mV |
+| psrr_mismatch | tt, least sample | 76.1 dB | 79.4 dB |
+| model_cm_settling | ff_hot | +1.7 % | +3.3 % |
 
 The mismatch figures move because the extraction splits each device into its fingers, each with
 a mismatch draw of its own, so the 20 samples fall differently. The phase margins fall with the
-wiring capacitance on the first-stage outputs (57.7 and 57.4 fF) and on the diode node (133.1 fF
-of wiring). With the sensor at 0.50 V the signed common-mode loop gain is least at tt on the
-extraction and at ss_cold on the schematic.
+wiring capacitance on the first-stage outputs (59.2 and 59.0 fF) and on the diode node.
 
 The same rows at four crossings beyond the corners (slow and cold at high supply, fast and hot
 at low supply, and passives against transistors both ways) are in doc/crossings.rst, made by
-`make crossings`. Every row is met there but model_thd_100k at ss_cold_high, where the model's THD
-at 100 kHz reads 2.56 dB below the transistors' (-88.0 against -85.5 dB, limit ±2 dB), so the run
-ends in SIGNOFF FAIL for that row; the case stands in signoff/pending. Its fault check fails
-too: under the planted fault miller_cap_tenth the model bench stops at ss_passives_low, where its
-distortion fit finds no cubic terms that give the transistors' magnitudes, and signoff counts a
-stopped bench as no catch (also in signoff/pending). The gain-8 bandwidth there
-is 501 kHz at least (ff_passives_high) and the sampled noise 27.8 uV at most (ff_hot_low). The least signed
-common-mode loop gain at 10 Hz there is +39.2, at ss_cold_high with the sensor at 0.50 V.
+`make crossings`. Every row is met there but three, so the run ends in SIGNOFF FAIL; each case
+stands in signoff/pending. At ss_cold_high the model's THD at 100 kHz reads 2.50 dB below the
+transistors' (-87.8 against -85.3 dB, row model_thd_100k, limit ±2 dB). At ss_passives_low the
+model's 1 % settling of a vcm step reads 26.4 % below the transistors' (0.182 against 0.248 us,
+row model_cm_settling, limit ±25 %). At ff_passives_high, with the sensor at 0.75 V and the OTA
+replica inputs offset by +5 mV, the signed common-mode loop gain reads -58335 (row
+cm_loop_gain_offset_plus_high): the offset lies at the point of exact cancellation there (design
+notes, common-mode loop sign against a replica offset). Its fault check fails too: under the
+planted fault miller_cap_tenth the model bench stops at ss_passives_low, where its distortion fit
+finds no cubic terms that give the transistors' magnitudes, and signoff counts a stopped bench as
+no catch (also in signoff/pending). The gain-8 bandwidth there is 497 kHz at least
+(ff_passives_high) and the sampled noise 27.6 uV at most (ff_hot_low). The least signed
+common-mode loop gain at 10 Hz there is +69.7, at ss_passives_low with the sensor at 0.50 V.
 
 The noise figure is from `.noise` with the ADC switch held closed; ngspice has no periodic noise
 analysis, so the noise of the clocked circuit is an estimate from it.
@@ -324,52 +349,53 @@ signoff's .spiceinit (num_threads=1, ng_nomodcheck, norefvalue, numdgt=10, ngbeh
 copy that the bench writes into its own folder, so a run by hand gives the same figures as a run
 under signoff.
 
-The figures below come from `signoff sim signoff/sahla.toml model` at each corner: the
-transistors are the extracted core with the other cells from their schematics, against the model
+The figures below come from the model bench of `signoff run signoff/sahla.toml` at each corner:
+the transistors are the extracted core with the other cells from their schematics, against the model
 fitted to them.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| bandwidth at gain 8, transistors / model | 638.4 / 641.9 kHz | 537.7 / 541.0 kHz | 749.1 / 753.2 kHz |
-| bandwidth at gain 4, transistors / model | 819.0 / 823.2 kHz | 668.4 / 672.0 kHz | 1008.4 / 1013.3 kHz |
-| bandwidth at gain 2, transistors / model | 939.7 / 944.2 kHz | 749.3 / 752.8 kHz | 1203.8 / 1209.8 kHz |
-| input-referred noise at gain 8, transistors / model | 10.45 / 10.46 uV | 10.19 / 10.21 uV | 11.05 / 11.05 uV |
-| phase margin at gain 2, transistors / model | 78.9 / 78.5 | 82.5 / 82.0 | 75.4 / 75.0 |
-| OTA open-loop HD3 at 20 kHz, transistors / model | -62.53 / -62.53 dB | -60.27 / -60.27 dB | -62.94 / -62.94 dB |
-| its phase, transistors / model | 124.9 / 123.7 | 123.6 / 122.1 | 126.0 / 124.8 |
-| OTA open-loop HD3 at 100 kHz, transistors / model | -71.58 / -71.58 dB | -68.96 / -68.97 dB | -71.96 / -71.96 dB |
-| its phase, transistors / model | 173.6 / 154.8 | 164.9 / 151.6 | 177.8 / 156.4 |
-| slew rate at the OTA outputs, gain 2, transistors / model | 3.72 / 3.72 V/us | 3.32 / 3.31 V/us | 4.11 / 4.10 V/us |
-| 0.1 % settling, gain 2, 0.8 V step, transistors / model | 1.190 / 1.190 us | 1.506 / 1.505 us | 0.907 / 0.911 us |
-| row model_settling (within ±10 %) | +0.01 % | -0.07 % | +0.45 % |
-| THD at gain 8, 100 kHz, 0.8 Vpp, transistors / model | -78.86 / -79.45 dB | -57.65 / -57.29 dB | -81.38 / -82.11 dB |
-| row model_thd_100k (within ±2 dB) | -0.59 dB | +0.35 dB | -0.73 dB |
-| 1 % settling of a 20 mV vcm step, transistors / model | 0.231 / 0.233 us | 0.295 / 0.300 us | 0.302 / 0.312 us |
-| row model_cm_settling (within ±25 %) | +1.8 % | +1.6 % | +3.6 % |
-| dynamic range on the model | 70.6 dB | 70.7 dB | 70.2 dB |
+| bandwidth at gain 8, transistors / model | 633.8 / 637.3 kHz | 534.4 / 537.2 kHz | 742.3 / 746.5 kHz |
+| bandwidth at gain 4, transistors / model | 815.1 / 819.4 kHz | 665.8 / 668.9 kHz | 1002.2 / 1007.2 kHz |
+| bandwidth at gain 2, transistors / model | 937.1 / 941.8 kHz | 747.7 / 750.7 kHz | 1199.1 / 1205.4 kHz |
+| input-referred noise at gain 8, transistors / model | 10.52 / 10.53 uV | 10.25 / 10.27 uV | 11.13 / 11.13 uV |
+| phase margin at gain 2, transistors / model | 79.2 / 78.7 | 82.7 / 82.4 | 75.6 / 75.3 |
+| OTA open-loop HD3 at 20 kHz, transistors / model | -62.32 / -62.32 dB | -59.89 / -59.89 dB | -62.77 / -62.77 dB |
+| its phase, transistors / model | 124.7 / 123.3 | 123.0 / 121.4 | 125.8 / 124.6 |
+| OTA open-loop HD3 at 100 kHz, transistors / model | -71.47 / -71.48 dB | -68.85 / -68.86 dB | -71.83 / -71.83 dB |
+| its phase, transistors / model | 173.2 / 154.5 | 164.3 / 151.2 | 177.2 / 156.2 |
+| slew rate at the OTA outputs, gain 2, transistors / model | 3.73 / 3.72 V/us | 3.33 / 3.33 V/us | 4.10 / 4.10 V/us |
+| 0.1 % settling, gain 2, 0.8 V step, transistors / model | 1.188 / 1.188 us | 1.506 / 1.503 us | 0.904 / 0.909 us |
+| row model_settling (within ±10 %) | +0.03 % | -0.17 % | +0.55 % |
+| THD at gain 8, 100 kHz, 0.8 Vpp, transistors / model | -78.68 / -79.30 dB | -57.53 / -57.31 dB | -81.19 / -81.89 dB |
+| row model_thd_100k (within ±2 dB) | -0.61 dB | +0.23 dB | -0.70 dB |
+| 1 % settling of a 20 mV vcm step, transistors / model | 0.233 / 0.233 us | 0.297 / 0.299 us | 0.303 / 0.312 us |
+| row model_cm_settling (within ±25 %) | +1.3 % | +1.0 % | +3.3 % |
+| dynamic range on the model | 70.5 dB | 70.7 dB | 70.1 dB |
 
 Two cubic terms meet the magnitude of the open-loop third harmonic at both tones but not its
 phase, which at 100 kHz lies 13 to 21 degrees from the transistors'; closed, the THD at 100 kHz
-differs by 0.73 dB at most. The 0.1 % settling of the step is mostly the reservoir's: 20 kOhm a
+differs by 0.70 dB at most. The 0.1 % settling of the step is mostly the reservoir's: 20 kOhm a
 side into 3 pF across the outputs and the 2 pF of each ADC side. The recovery from an overload is
 not compared.
 
 `make model-sweeps` runs THD against output amplitude (0.1 to 1.0 Vpp), frequency (1 to 100 kHz)
 and gain on the model at tt and ss_cold into build/model/thd_sweep_tt.csv and
 build/model/thd_sweep_ss_cold.csv, about 16 minutes a corner, outside CI. The datasheet plots gain
-2 and 8 at 20 kHz and gain 8 at 100 kHz at both corners. The whole sweep has not been run since
-the reservoir came in, and doc/datasheet_thd.png still holds the tt curves of the model before it.
-The shortened sweep (`python3 -m model.sweeps --short`: 20 and 100 kHz at 0.4 and 0.8 Vpp, written
-only into its run folder) ran once at tt and ss_cold from a scratch configuration and read, at gain
-8 and 0.8 Vpp, -85.9 dB at 20 kHz and -79.4 dB at 100 kHz at tt, and -70.1 and -57.3 dB at ss_cold.
+2 and 8 at 20 kHz and gain 8 at 100 kHz at both corners; `make datasheet` runs the same sweep into
+build/datasheet. Its last run, on the present design, read at gain 8 and 0.8 Vpp -85.6 dB at
+20 kHz and -79.3 dB at 100 kHz at tt, and -70.1 and -57.3 dB at ss_cold
+(`python3 -m model.sweeps --short` runs 20 and 100 kHz at 0.4 and 0.8 Vpp only, into its run
+folder).
 
 ## Layout
 
 sahla_core is drawn by a short Magic Tcl script (layout/sahla_core.tcl) that places the kit's
-devices and wires them by hand. The cell is a column, 37.89 x 46.98 um. The OTA pair sits at the
+devices and wires them by hand. The cell is a column, 37.89 x 53.57 um. The OTA pair sits at the
 bottom and the error pair at the top, each two rows of two-finger units in common centroid
-(ABBAABBA over BAABBAAB) with a dummy finger at both ends of every row, inside substrate rings on
-vss. The mirror sits between them, ringed by a p-tap: each of M3, M4, M7 (the diode) and M8 (the
+(ABBAABBA over BAABBAAB) with a dummy finger at both ends of every row. The error pair's rows sit
+in substrate rings on vss; the OTA pair's rows sit in p-tap rings on body, an isolated p-well over
+a deep n-well, ringed by an n-well on vdd and a substrate ring on vss. The mirror sits between them, ringed by a p-tap: each of M3, M4, M7 (the diode) and M8 (the
 dummy diode) is two units of five 5.5/0.7 um fingers, every unit in an n-well of its own with its
 n-tap and a poly dummy at each end, in two rows (M7 M4 M3 M8 over M8 M3 M4 M7). The diode node
 nd is one drawn net: the error pair's drains, the diode's drains and the six wells of M3, M4 and
@@ -381,7 +407,7 @@ device from its fingers' positions (layout/centroids.py):
 
 | group | devices | fingers each | centroid (um) |
 |---|---|---|---|
-| OTA pair | M1, M2 | 16 | (0, 0) |
+| OTA pair | M1, M2 | 16 | (0, -5.3) |
 | error pair | M5, M6 | 16 | (0, 32.8) |
 | mirror | M3, M4, M7, M8 | 10 | (0, 17.4) |
 
@@ -397,11 +423,12 @@ Each is a patch applied to a copy of the project by signoff, and each must fail 
 
 | fault | slip | configuration | caught by |
 |---|---|---|---|
-| wells_to_vdd | the mirror wells tied to vdd instead of the diode node, in the schematic and in the drawing | sahla.toml | output_cm: 525 to 649 mV off |
-| clamp_open | the start-up clamp's gates left on vss | sahla.toml | startup: 40 us at ss_cold |
+| wells_to_vdd | the mirror wells tied to vdd instead of the diode node, in the schematic and in the drawing | sahla.toml | output_cm: 524 to 648 mV off |
+| clamp_open | the start-up clamp's gates left on vss | sahla.toml | startup: 40 us at ss_cold (sensor at 0.50 V, outputs held) |
 | dummy_well_on_nw | the dummy diode's wells drawn on the well line of the other mirror wells | sahla_core.toml | lvs: the dummy's wells and drain join nd |
-| miller_cap_tenth | the Miller capacitors entered with W = 4.4 um for 44 um, a tenth of their value | sahla.toml | model_phase_margin: 46.7 degrees at ff_hot |
+| miller_cap_tenth | the Miller capacitors entered with W = 4.4 um for 44 um, a tenth of their value | sahla.toml | model_phase_margin: 47.1 degrees at ff_hot |
 | pulse_filter_dropped | the gain pin's third synchroniser stage taken without the agreement of the second | sahla.toml | logic_bench: 74185 failures |
+| replica_body_on_substrate | the OTA replica inputs' body left on vss instead of the pair's body | sahla.toml | cm_loop_gain_offset_plus_low: +2.5 at ss_cold |
 
 ## Use
 
@@ -465,7 +492,7 @@ python3-numpy, python3-pytest and python3-matplotlib with apt, so on Debian's py
 |---|---|
 | xschem/ | leaf cells, one block a file: sahla_core, sahla_stage2, sahla_bias, sahla_cmsense, sahla_reservoir, sahla_feedback, sahla_switch |
 | spice/ | sahla_amp (the blocks with each probe pair brought out) and sahla (the product, which joins the pairs) |
-| benches/ | ngspice decks, one per bench, the ADC load (adc_load.spice), the model's block decks (benches/model/) and the logic's Icarus benches |
+| benches/ | ngspice decks, one per bench (gainchange_common.sp is the part that the three gain-change decks share), the ADC load (adc_load.spice), the model's block decks (benches/model/) and the logic's Icarus benches |
 | measure/ | measurement code used as the benches' post scripts |
 | layout/ | the Magic script of sahla_core, its make rules and the plot script |
 | rtl/ | sahla_gainctl in SystemVerilog and its make rules |
