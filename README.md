@@ -460,8 +460,10 @@ make model-sweeps  # THD against amplitude, frequency and gain on the model at t
 make datasheet     # the datasheet's table and curves from sign-off runs (outside CI)
 ```
 
-`make check` is what `.ci/run` calls; on a clean clone the whole of `.ci/run` took 10 min 54 s on
-8 cores. The project needs these tools, which are not installed by the project:
+`make check` is what `.ci/run` calls; on a clean clone with an empty HOME the whole of `.ci/run`
+took 9 min 37 s on 8 cores with PATH=/usr/local/bin:/usr/bin:/bin (Debian's python3 3.13) and
+9 min 45 s with the machine's default PATH (pyenv's python3 3.11.7), both ending in SIGNOFF PASS
+for both configurations. The project needs these tools, which are not installed by the project:
 
 | tool | use |
 |---|---|
