@@ -222,11 +222,12 @@ The built design keeps the lvt tail of attempt 1 and adds an isolated p-well und
 and its row dummies in the drawn core (a deep n-well ringed by an n-well on vdd), a new core port
 body, and in sahla_bias a divider of 350 and 150 kOhm with 0.5 pF that holds body at 0.3 vdd
 (0.34 to 0.38 V over the corners). It costs 2.4 uA of supply current. The pair's source-body
-junction is forward-biased by up to 0.24 V (ss_cold, sensor at 0.50 V), and it carries 0.55 nA
-at most (ff_hot), from the operating point of the schematic. The replica
-inputs, which in sahla_bias share the pair's body, need an isolated p-well of their own when that
-cell is drawn. The four rows cm_loop_gain_offset_plus_low, _plus_high, _minus_low and
-_minus_high (10 or more) hold the sign with the replica offset both ways at both ends of the
+junction is forward-biased by up to 0.24 V (ss_cold, sensor at 0.50 V), and it carries 0.55 nA at
+most (ff_hot), from the operating point of the schematic. The replica inputs share the pair's
+body and finger size but are not drawn yet; since exact cancellation lies only 5 to 7 mV of
+offset away at ff and 0.75 V, they belong in the core's isolated p-well beside the pair's
+centroid (signoff/pending). The four rows cm_loop_gain_offset_plus_low, _plus_high, _minus_low
+and _minus_high (10 or more) hold the sign with the replica offset both ways at both ends of the
 range, and the planted fault replica_body_on_substrate, which leaves the replica inputs' body on
 vss as in attempt 2, fails cm_loop_gain_offset_plus_low. With the pair's headroom the lvt tail is
 no longer needed for the sign, but it keeps margin: the standard 64/2 tail in the built design
