@@ -131,11 +131,11 @@ let i1 = ac5.vcmloop#branch
 let v2 = ac6.v(cmsense)
 let i2 = ac6.vcmloop#branch
 let m = 2*(i1*v2-v1*i2)-v1-i2
-let cmlow = real(m/(1-m))
-let cmlowmag = mag(m/(1-m))
+let cmlowloop = m/(1-m)
+let cmlow = real(cmlowloop)
+let cmlowmag = mag(cmlowloop)
 meas ac cm_loop_gain_low find cmlow at=10
 meas ac cm_loop_gain_magnitude_low find cmlowmag at=10
-let cmlowloop = m/(1-m)
 let cmlowmargin = 180+180/pi*ph(cmlowloop)
 let cmlowmargin = cmlowmargin-360*(cmlowmargin gt 180)
 meas ac cm_crossover_low_hz when cmlowmag=1 fall=1
@@ -146,11 +146,11 @@ let i1 = ac7.vcmloop#branch
 let v2 = ac8.v(cmsense)
 let i2 = ac8.vcmloop#branch
 let m = 2*(i1*v2-v1*i2)-v1-i2
-let cmhigh = real(m/(1-m))
-let cmhighmag = mag(m/(1-m))
+let cmhighloop = m/(1-m)
+let cmhigh = real(cmhighloop)
+let cmhighmag = mag(cmhighloop)
 meas ac cm_loop_gain_high find cmhigh at=10
 meas ac cm_loop_gain_magnitude_high find cmhighmag at=10
-let cmhighloop = m/(1-m)
 let cmhighmargin = 180+180/pi*ph(cmhighloop)
 let cmhighmargin = cmhighmargin-360*(cmhighmargin gt 180)
 meas ac cm_crossover_high_hz when cmhighmag=1 fall=1

@@ -253,11 +253,11 @@ of the dc bench that prints them, not kept), at the worst of the three corners:
 =====================================  ============  ========  ===========
 device                                 worst corner  Vds (mV)  margin (mV)
 =====================================  ============  ========  ===========
-OTA tail (sahla_bias M2)               ss_cold       104       59
+OTA tail (sahla_bias M2)               ss_cold       159       115
 error tail (sahla_bias M3)             ss_cold       93        18
-OTA replica tail (sahla_bias M13)      ss_cold       98        54
+OTA replica tail (sahla_bias M13)      ss_cold       137       92
 error replica tail (sahla_bias M15)    ss_cold       92        17
-OTA replica input (sahla_bias M11)     ff_hot        208       148
+OTA replica input (sahla_bias M11)     ff_hot        169       108
 error replica input (sahla_bias M14)   ff_hot        402       340
 tail feeds (sahla_bias M9, M10)        ss_cold       492       260
 feed sink (sahla_bias M7)              ss_cold       241       168
@@ -267,21 +267,21 @@ second-stage sink                      ff_hot        598       509
 second-stage source                    ss_cold       542       421
 mirror load                            ff_hot        417       335
 mirror diode                           ff_hot        244       162
-OTA pair                               ss_cold       335       290
+OTA pair                               ss_cold       281       239
 error pair                             ss_cold       768       721
 =====================================  ============  ========  ===========
 
-The three OTA tail rows are of the lvt tail, before the pair's body was forward-biased (entry
-above), from the operating point of the loop bench at gain 2 (a copy that prints them, not
-kept); its Vdsat in weak inversion is 45 to 55 mV. With the body bias the tail drain sits 57 mV
-higher at ss_cold. The tails are the tightest, but their replica loops hold their currents into
-triode. With the sensor at 0.50 V, the low end of its accepted range, the OTA tail has 105 mV of
-Vds at ss_cold (gain 2) and the output common mode is within 1 mV. Below the range the
-replica's over-cancellation grows, and the output common mode moves by +15 mV at 0.45 V,
-+67 mV at 0.40 V and -51 mV at 0.35 V at ss_cold (runs of the cmrange bench with its ends
-moved, schematic, not kept; with the standard tail and no body bias it fell by 31 mV at 0.45 V).
-Before the replica loops the accepted range began at 0.57 V, and the output common mode fell by
-26 mV at 0.50 V.
+The OTA tail, replica and pair rows are of the present design, with the lvt tail and the pair's
+body at 0.3 vdd (entry above), from the operating point of the loop bench at gain 2 (a copy that
+prints them, schematic netlists, not kept); the tail's Vdsat in weak inversion is 44 to 55 mV.
+With the sensor at 0.75 V the pair keeps 203 mV of Vds at ss_cold, 160 mV above its Vdsat. The
+tails are the tightest, but their replica loops hold their currents into triode. With the sensor
+at 0.50 V, the low end of its accepted range, the OTA tail has 105 mV of Vds at ss_cold (gain 2)
+and the output common mode is within 1 mV. Below the range the replica's over-cancellation grows,
+and the output common mode moves by +15 mV at 0.45 V, +67 mV at 0.40 V and -51 mV at 0.35 V at
+ss_cold (runs of the cmrange bench with its ends moved, schematic, not kept; with the standard
+tail and no body bias it fell by 31 mV at 0.45 V). Before the replica loops the accepted range
+began at 0.57 V, and the output common mode fell by 26 mV at 0.50 V.
 
 Reference noise
 ---------------

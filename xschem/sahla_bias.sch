@@ -6,7 +6,7 @@ S {}
 E {}
 T {reference: 5 uA unit of 16/2, long for matching and output resistance} 140 -140 0 0 0.2 0.2 {}
 T {filter: 100 kOhm and 0.5 pF put the corner near 3.2 MHz, so only pick-up above the loop bandwidths is kept off nbias; the reference noise passes in band, but as common mode it reaches the differential output only through mismatch} 440 -140 0 0 0.2 0.2 {}
-T {tails: OTA 20 uA and error 20 uA, each four of its replica unit fed by matched feeds, so the load current sits at k = 1; the OTA tail is lvt 200/1 in weak inversion, where near 2 Ut of drain voltage its output conductance is half that of a 64/2 standard device} 1040 -140 0 0 0.2 0.2 {}
+T {tails: OTA 20 uA and error 20 uA, each four of its replica unit fed by matched feeds, so the load current sits at k = 1; the OTA tail is lvt 200/1 in weak inversion, whose output conductance at the 0.1 V of drain voltage it keeps at ss_cold (sensor at 0.50 V) is about 0.7 times that of a 64/2 standard device} 1040 -140 0 0 0.2 0.2 {}
 T {feed: one reference unit into a long lvt PMOS mirror, 5 uA into each tail gate; the two feeds match, so the tails keep their ratio} 3140 -170 0 0 0.2 0.2 {}
 T {replica loops: the feed passes a replica input device and one tail unit, whose gate is the tail gate, so each tail carries four feeds at the drain voltage that its pair's input gives it} 3140 -140 0 0 0.2 0.2 {}
 T {ota replica input: 2 x 12/1 lvt in the pair's 6 um fingers on inp and inn, their body on the pair's, at twice the pair's current density, so the replica tail sits below the tail by more than the few mV that gradients can give and over-cancels the tail's output conductance (design notes)} 3440 -110 0 0 0.2 0.2 {}
