@@ -232,7 +232,11 @@ range, and the planted fault replica_body_on_substrate, which leaves the replica
 vss as in attempt 2, fails cm_loop_gain_offset_plus_low. With the pair's headroom the lvt tail is
 no longer needed for the sign, but it keeps margin: the standard 64/2 tail in the built design
 reads +44.8 and +24.4 at ss_cold and 0.50 V with the replica offset by +5 and -5 mV (schematic).
-The extracted figures are in the README's results.
+The extracted figures are in the README's results. The rows of THD and noise are taken at 0.6 V
+only; copies of the thd and noise benches with the sensor at 0.50 and 0.75 V (``signoff sim``,
+extracted core, not kept) read the gain-8 THD at -69.8 dB or better and the gain-4 THD at
+-70.6 dB or better (ss_cold at 0.50 V), the in-band noise at 11.15 uV and the sampled noise at
+27.6 uV at most (ff_hot), each within its row's limit.
 
 To draw the isolated p-well the OTA pair moved 5.3 um down, so that its deep n-well keeps the
 4.5 um that the kit asks from the mirror's n-wells, inside a ring n-well on vdd and a new

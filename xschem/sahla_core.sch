@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ota pair: lvt 96/1 in weak inversion, gm/Id near 24 at 10 uA; with its body at 0.3 vdd the tail drain sits at 105 mV at ss_cold with the sensor at 0.50 V (gain 2)} 140 -140 0 0 0.2 0.2 {}
-T {ota pair body: an isolated p-well on a deep n-well, held near 0.3 vdd by sahla_bias, so the forward body bias lowers the pair's gate-source voltage by about 50 mV and gives the tail that much more drain voltage} 140 -110 0 0 0.2 0.2 {}
+T {ota pair body: an isolated p-well on a deep n-well, held near 0.3 vdd by sahla_bias, so the forward body bias lowers the pair's gate-source voltage by 57 mV at ss_cold (sensor at 0.50 V) and gives the tail that much more drain voltage} 140 -110 0 0 0.2 0.2 {}
 T {loads: the diode's size (k = 1), drawn in the same units so that the mirror ratio rests on matching} 740 -140 0 0 0.2 0.2 {}
 T {error pair: lvt 64/1 deep in weak inversion, 10 uA each, not degenerated} 1340 -140 0 0 0.2 0.2 {}
 T {diode and dummy diode: W/L = 79 at 10 uA keeps vbg above 0.15 V at ss_cold, L = 0.7 puts the diode-node pole near 20 MHz} 1940 -140 0 0 0.2 0.2 {}

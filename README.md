@@ -26,7 +26,7 @@ its pair's input device (gates on the OTA inputs, or on the reference net for th
 into one tail unit, and sets the tail's gate so that the unit carries the feed with its drain
 where the tail's drain is. The OTA pair sits in an isolated p-well on a deep n-well, held at 0.3
 vdd by a divider in sahla_bias, and this forward body bias lowers its gate-source voltage by
-about 50 mV, which the tail gets as drain voltage. The OTA tail is an lvt device in weak
+57 mV at ss_cold with the sensor at 0.50 V, which the tail gets as drain voltage. The OTA tail is an lvt device in weak
 inversion (200/1), and its replica inputs, whose body is on the pair's, run at twice the pair's
 current density, so the replica over-cancels the tail's output conductance: the tail current
 falls slightly as the input common mode rises, and the inner loop that the feedback strings close
