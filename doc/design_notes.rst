@@ -229,7 +229,9 @@ offset away at ff and 0.75 V, they belong in the core's isolated p-well beside t
 centroid (signoff/pending). The four rows cm_loop_gain_offset_plus_low, _plus_high, _minus_low
 and _minus_high (10 or more) hold the sign with the replica offset both ways at both ends of the
 range, and the planted fault replica_body_on_substrate, which leaves the replica inputs' body on
-vss as in attempt 2, fails cm_loop_gain_offset_plus_low. With the pair's headroom the lvt tail is
+vss as in attempt 2, fails cm_loop_gain_offset_plus_low. The first fault planted for these rows
+put the standard tail back; once the pair was body-biased it no longer failed them (next
+sentence), so it was replaced. With the pair's headroom the lvt tail is
 no longer needed for the sign, but it keeps margin: the standard 64/2 tail in the built design
 reads +44.8 and +24.4 at ss_cold and 0.50 V with the replica offset by +5 and -5 mV (schematic).
 The extracted figures are in the README's results. The rows of THD and noise are taken at 0.6 V
@@ -642,6 +644,10 @@ with hand analysis.
   kit's instances already carry a delvto of their own from the corner and mismatch models (21 mV
   on M11 at ss_cold), which the alter replaced. Bench tailoffset reads each instance's delvto
   first and adds the offset to it.
+- The divider and capacitor first placed in sahla_bias sat where existing label pins stood, and
+  xschem joined the resistors' bodies to reference and etailgate; ``make netlist`` failed once
+  and the netlist showed the wrong nets. The new devices now sit clear of the others, and the
+  netlist was read for their nets.
 - The gain-change bench first ran its transient three times in one ngspice session, once for
   each sensor level. d_cosim's Icarus simulation runs only once ("This VVP simulation has already
   run and can not be reused"): the second transient at tt read no gain change at all, and at
