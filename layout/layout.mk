@@ -1,20 +1,26 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
+# one script a drawn cell; layout/sahla.tcl assembles the leaf cells' gds into the IP
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/sahla_*.tcl))
+ASSEMBLED := $(patsubst layout/%.tcl,%,$(wildcard layout/sahla.tcl))
+
 .PHONY: layout layout-plot centroids
 
-layout: build/layout/sahla_core.gds
+layout: $(DRAWN:%=build/layout/%.gds) $(ASSEMBLED:%=build/layout/%.gds)
 
-# signoff/sahla_core.toml judges the built gds
+# the signoff configurations judge the built gds
 signoff: layout
 
-# magic exits 0 after a script error, so the script exits 1 itself and the gds is checked here
-build/layout/sahla_core.gds: layout/sahla_core.tcl
+# magic exits 0 after a script error, so each script exits 1 itself and the gds is checked here
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >sahla_core.log 2>&1 \
-		|| { tail -20 sahla_core.log; exit 1; }
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 \
+		|| { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+build/layout/sahla.gds: $(DRAWN:%=build/layout/%.gds)
 
 layout-plot: doc/sahla_core_layout.png
 
