@@ -8,7 +8,6 @@ T {common source: lvt 60/1 at 30 uA, Vsg near 0.57 V at tt, so the loads keep 0.
 T {sinks: six units of the 5 uA bias device (16/2), L = 2 for output resistance} 740 -140 0 0 0.2 0.2 {}
 T {miller: 4 pF for a GBW near 9 MHz with gm1 near 220 uS, nulling resistor 3 kOhm near (1 + CL/Cc)/gm2} 1340 -140 0 0 0.2 0.2 {}
 T {start-up clamp: detector trips near cms = 0.37 V at tt against a weak pull-up, clamps pull both first-stage outputs down} 2540 -140 0 0 0.2 0.2 {}
-T {estimated wire loads} 140 160 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 -280 0 0 {name=p2 lab=vss}
 C {iopin.sym} 0 -260 0 0 {name=p3 lab=stage1p}
@@ -72,18 +71,3 @@ C {lab_pin.sym} 3520 -30 0 1 {name=l39 lab=stage1n}
 C {lab_pin.sym} 3480 0 0 0 {name=l40 lab=clamp}
 C {lab_pin.sym} 3520 30 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 3520 0 0 1 {name=l42 lab=vss}
-C {capa.sym} 200 250 0 0 {name=C3 m=1 value=20f}
-C {lab_pin.sym} 200 220 0 1 {name=l43 lab=outp}
-C {lab_pin.sym} 200 280 0 1 {name=l44 lab=vss}
-C {capa.sym} 300 250 0 0 {name=C4 m=1 value=20f}
-C {lab_pin.sym} 300 220 0 1 {name=l45 lab=outn}
-C {lab_pin.sym} 300 280 0 1 {name=l46 lab=vss}
-C {capa.sym} 400 250 0 0 {name=C5 m=1 value=10f}
-C {lab_pin.sym} 400 220 0 1 {name=l47 lab=stage1p}
-C {lab_pin.sym} 400 280 0 1 {name=l48 lab=vss}
-C {capa.sym} 500 250 0 0 {name=C6 m=1 value=10f}
-C {lab_pin.sym} 500 220 0 1 {name=l49 lab=stage1n}
-C {lab_pin.sym} 500 280 0 1 {name=l50 lab=vss}
-C {capa.sym} 600 250 0 0 {name=C7 m=1 value=2f}
-C {lab_pin.sym} 600 220 0 1 {name=l51 lab=clamp}
-C {lab_pin.sym} 600 280 0 1 {name=l52 lab=vss}
