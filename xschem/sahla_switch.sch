@@ -5,9 +5,8 @@ V {}
 S {}
 E {}
 T {one inverter for the complement, two for the true gate, so that both edges of a transmission gate land together} 0 -180 0 0 0.3 0.3 {}
-T {complement inverter 0.54/1.6 matched to the true path within 16 ps at tt, ss_cold and ff_hot, with both strings and the wire as load; 0.52/1.55 left 22 ps once the switches grew to 4 um. The skew was measured on the gain-2 and gain-8 drivers; the gain-4 driver is the same circuit with the same load} 0 -150 0 0 0.3 0.3 {}
+T {complement inverter 0.54/1.6 and input inverter 0.84/1.68 keep g and gb within 16 ps of each other at tt, ss_cold and ff_hot as drawn, each line loaded by both strings' switch gates and 20 fF of wire (bench switch). The input inverter at 0.42/0.84 left 61 ps at ss_cold once drawn: about 2 fF of wiring on selb slowed the true path, so the inverter was doubled} 0 -150 0 0 0.3 0.3 {}
 T {output inverters 1/2 give edges of 0.2 to 0.4 ns into about 55 fF} 0 -120 0 0 0.3 0.3 {}
-T {estimated wire loads, 40 fF for each gate line run to both feedback strings} 200 620 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -60 0 0 {name=p1 lab=vdig}
 C {iopin.sym} 0 -40 0 0 {name=p2 lab=vss}
 C {ipin.sym} 0 -20 0 0 {name=p3 lab=sel2}
@@ -19,15 +18,15 @@ C {opin.sym} 0 50 0 0 {name=p7a lab=g4}
 C {opin.sym} 0 55 0 0 {name=p7b lab=g4b}
 C {opin.sym} 0 60 0 0 {name=p7 lab=g8}
 C {opin.sym} 0 80 0 0 {name=p8 lab=g8b}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M2IP L=0.15 W=0.84 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M2IP L=0.15 W=1.68 nf=1 mult=1
+ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=vdig}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=sel2}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=sel2b}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vdig}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M2IN L=0.15 W=0.42 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M2IN L=0.15 W=0.84 nf=1 mult=1
+ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l5 lab=sel2b}
 C {lab_pin.sym} 180 100 0 0 {name=l6 lab=sel2}
@@ -61,15 +60,15 @@ C {lab_pin.sym} 620 70 0 1 {name=l21 lab=g2b}
 C {lab_pin.sym} 580 100 0 0 {name=l22 lab=sel2}
 C {lab_pin.sym} 620 130 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M8IP L=0.15 W=0.84 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M8IP L=0.15 W=1.68 nf=1 mult=1
+ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l25 lab=vdig}
 C {lab_pin.sym} 180 300 0 0 {name=l26 lab=sel8}
 C {lab_pin.sym} 220 330 0 1 {name=l27 lab=sel8b}
 C {lab_pin.sym} 220 300 0 1 {name=l28 lab=vdig}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M8IN L=0.15 W=0.42 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M8IN L=0.15 W=0.84 nf=1 mult=1
+ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l29 lab=sel8b}
 C {lab_pin.sym} 180 400 0 0 {name=l30 lab=sel8}
@@ -103,35 +102,11 @@ C {lab_pin.sym} 620 370 0 1 {name=l45 lab=g8b}
 C {lab_pin.sym} 580 400 0 0 {name=l46 lab=sel8}
 C {lab_pin.sym} 620 430 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 620 400 0 1 {name=l48 lab=vss}
-C {capa.sym} 200 700 0 0 {name=C1 m=1 value=2f}
-C {lab_pin.sym} 200 670 0 1 {name=l49 lab=sel2}
-C {lab_pin.sym} 200 730 0 1 {name=l50 lab=vss}
-C {capa.sym} 300 700 0 0 {name=C2 m=1 value=2f}
-C {lab_pin.sym} 300 670 0 1 {name=l51 lab=sel8}
-C {lab_pin.sym} 300 730 0 1 {name=l52 lab=vss}
-C {capa.sym} 400 700 0 0 {name=C3 m=1 value=1f}
-C {lab_pin.sym} 400 670 0 1 {name=l53 lab=sel2b}
-C {lab_pin.sym} 400 730 0 1 {name=l54 lab=vss}
-C {capa.sym} 500 700 0 0 {name=C4 m=1 value=1f}
-C {lab_pin.sym} 500 670 0 1 {name=l55 lab=sel8b}
-C {lab_pin.sym} 500 730 0 1 {name=l56 lab=vss}
-C {capa.sym} 600 700 0 0 {name=C5 m=1 value=40f}
-C {lab_pin.sym} 600 670 0 1 {name=l57 lab=g2}
-C {lab_pin.sym} 600 730 0 1 {name=l58 lab=vss}
-C {capa.sym} 700 700 0 0 {name=C6 m=1 value=40f}
-C {lab_pin.sym} 700 670 0 1 {name=l59 lab=g2b}
-C {lab_pin.sym} 700 730 0 1 {name=l60 lab=vss}
-C {capa.sym} 800 700 0 0 {name=C7 m=1 value=40f}
-C {lab_pin.sym} 800 670 0 1 {name=l61 lab=g8}
-C {lab_pin.sym} 800 730 0 1 {name=l62 lab=vss}
-C {capa.sym} 900 700 0 0 {name=C8 m=1 value=40f}
-C {lab_pin.sym} 900 670 0 1 {name=l63 lab=g8b}
-C {lab_pin.sym} 900 730 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=M4IP L=0.15 W=0.84 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=M4IP L=0.15 W=1.68 nf=1 mult=1
+ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M4IN L=0.15 W=0.42 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M4IN L=0.15 W=0.84 nf=1 mult=1
+ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=M4TP L=0.15 W=2.0 nf=1 mult=1
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
@@ -171,15 +146,3 @@ C {lab_pin.sym} 620 970 0 1 {name=l122 lab=g4b}
 C {lab_pin.sym} 580 1000 0 0 {name=l123 lab=sel4}
 C {lab_pin.sym} 620 1030 0 1 {name=l124 lab=vss}
 C {lab_pin.sym} 620 1000 0 1 {name=l125 lab=vss}
-C {capa.sym} 1000 700 0 0 {name=C9 m=1 value=2f}
-C {lab_pin.sym} 1000 670 0 1 {name=l200 lab=sel4}
-C {lab_pin.sym} 1000 730 0 1 {name=l201 lab=vss}
-C {capa.sym} 1100 700 0 0 {name=C10 m=1 value=1f}
-C {lab_pin.sym} 1100 670 0 1 {name=l202 lab=sel4b}
-C {lab_pin.sym} 1100 730 0 1 {name=l203 lab=vss}
-C {capa.sym} 1200 700 0 0 {name=C11 m=1 value=40f}
-C {lab_pin.sym} 1200 670 0 1 {name=l204 lab=g4}
-C {lab_pin.sym} 1200 730 0 1 {name=l205 lab=vss}
-C {capa.sym} 1300 700 0 0 {name=C12 m=1 value=40f}
-C {lab_pin.sym} 1300 670 0 1 {name=l206 lab=g4b}
-C {lab_pin.sym} 1300 730 0 1 {name=l207 lab=vss}
