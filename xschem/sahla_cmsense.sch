@@ -7,7 +7,6 @@ E {}
 T {sense resistors: 500 kOhm each, so the outputs see far less load than the feedback string} 0 -160 0 0 0.3 0.3 {}
 T {sense capacitors: 1 pF across each, the two together seven times the error-pair gate, so the divider stays near flat above its 0.3 MHz corner} 0 -130 0 0 0.3 0.3 {}
 T {reference network: the same resistors and capacitors from vcm to the error pair's reference gate, so a step on vcm meets the divider the outputs meet} 800 -130 0 0 0.3 0.3 {}
-T {estimated wire loads} 600 -160 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -40 0 0 {name=p1 lab=outp}
 C {iopin.sym} 0 -20 0 0 {name=p2 lab=outn}
 C {iopin.sym} 0 0 0 0 {name=p3 lab=cms}
@@ -28,9 +27,6 @@ C {lab_pin.sym} 400 30 0 1 {name=l8 lab=cms}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l9 lab=outn}
 C {lab_pin.sym} 500 30 0 1 {name=l10 lab=cms}
-C {capa.sym} 600 0 0 0 {name=C3 m=1 value=10f}
-C {lab_pin.sym} 600 -30 0 1 {name=l11 lab=cms}
-C {lab_pin.sym} 600 30 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R3 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l20 lab=vcm}
 C {lab_pin.sym} 800 30 0 1 {name=l21 lab=reference}
@@ -45,6 +41,3 @@ C {lab_pin.sym} 1000 30 0 1 {name=l31 lab=reference}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C5 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l32 lab=vcm}
 C {lab_pin.sym} 1100 30 0 1 {name=l33 lab=reference}
-C {capa.sym} 1200 0 0 0 {name=C6 m=1 value=10f}
-C {lab_pin.sym} 1200 -30 0 1 {name=l40 lab=reference}
-C {lab_pin.sym} 1200 30 0 1 {name=l41 lab=vss}
