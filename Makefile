@@ -13,7 +13,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 all: netlist logic cosim layout model
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/sahla_macro.spice
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/netlist/%.spice: xschem/%.sch
@@ -21,6 +21,11 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(abspath $(@D)) -N $(@F) $< >/dev/null
 	@test -s $@ && grep -q '^\.subckt $*' $@
+
+# the whole IP from its schematics: the reference of the macro's LVS, and the netlist that
+# xschem/sahla.sym includes
+build/netlist/sahla_macro.spice: spice/sahla.spice spice/sahla_amp.spice $(NETLISTS)
+	cat $^ >$@
 
 python: $(VENV)/ready
 

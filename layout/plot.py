@@ -24,8 +24,13 @@ LAYERS = [
     ("met3", "70/20", 0xff7f00, 0xd06000, 11, "metal3"),
     ("via3", "70/44", 0x7a3a00, 0x7a3a00, 0, "via3"),
     ("met4", "71/20", 0x17a2a8, 0x0e7479, 13, "metal4"),
+    ("capm", "89/44", 0xb0b0b0, 0x606060, 1, "MIM capacitor"),
+    ("via4", "71/44", 0x0a4a4a, 0x0a4a4a, 0, "via4"),
+    ("met5", "72/20", 0x8a6d3b, 0x5a4020, 1, "metal5"),
     ("labels", "68/5 69/5 70/5", 0x000000, 0x000000, 1, None),
 ]
+
+CUTS = {"licon", "mcon", "via", "via2", "via3", "via4"}
 
 # legend and scale bar, drawn beside the cell on a layer of their own
 NOTE = (1000, 0)
@@ -49,26 +54,38 @@ def mark_generated(path, gds):
         handle.write(png[:header_end] + chunks + png[header_end:])
 
 
-def add_legend(layout, cell):
+def add_legend(layout, cell, scale):
     box = cell.dbbox()
     note = layout.layer(*NOTE)
-    x = box.right + 3.0
-    y = box.top - 1.0
+    x = box.right + 3.0 * scale
+    y = box.top - 1.0 * scale
+    drawn = {(layout.get_info(index).layer, layout.get_info(index).datatype)
+             for index in layout.layer_indexes() if not cell.bbox_per_layer(index).empty()}
     for name, source, _, _, _, entry in LAYERS:
         if entry is None:
             continue
         layer, datatype = map(int, source.split("/"))
+        if (layer, datatype) not in drawn:
+            continue
         target = layout.layer(layer, datatype)
-        if datatype == 44:
-            # contacts and vias as one cut
-            cell.shapes(target).insert(db.DBox(x + 0.55, y - 0.9, x + 0.95, y - 0.5))
+        if name in CUTS:
+            cell.shapes(target).insert(db.DBox(x + 0.55 * scale, y - 0.9 * scale, x + 0.95 * scale, y - 0.5 * scale))
         else:
-            cell.shapes(target).insert(db.DBox(x, y - 1.2, x + 1.5, y - 0.2))
-        cell.shapes(note).insert(db.DText(entry, db.DTrans(x + 2.2, y - 0.7)))
-        y -= 1.8
-    y -= 1.0
-    cell.shapes(note).insert(db.DBox(x, y - 0.3, x + SCALE_UM, y))
-    cell.shapes(note).insert(db.DText(f"{SCALE_UM:g} um", db.DTrans(x, y - 1.2)))
+            cell.shapes(target).insert(db.DBox(x, y - 1.2 * scale, x + 1.5 * scale, y - 0.2 * scale))
+        cell.shapes(note).insert(db.DText(entry, db.DTrans(x + 2.2 * scale, y - 0.7 * scale)))
+        y -= 1.8 * scale
+    y -= 1.0 * scale
+    bar = SCALE_UM * scale_bar(scale)
+    cell.shapes(note).insert(db.DBox(x, y - 0.3 * scale, x + bar, y))
+    cell.shapes(note).insert(db.DText(f"{bar:g} um", db.DTrans(x, y - 1.2 * scale)))
+
+
+def scale_bar(scale):
+    """A round multiple of the bar's length near the drawing's scale."""
+    for factor in (1, 2, 5, 10, 20, 50):
+        if factor >= scale:
+            return factor
+    return 100
 
 
 def units(fingers, pitch=1.5):
@@ -93,18 +110,40 @@ def add_names(layout, cell, ext):
             cell.shapes(note).insert(text)
 
 
+def add_cell_names(layout, cell):
+    note = layout.layer(*NOTE)
+    for instance in cell.each_inst():
+        box = instance.dbbox()
+        text = db.DText(instance.cell.name, db.DTrans(box.center().x, box.center().y))
+        text.halign = db.HAlign.HAlignCenter
+        text.valign = db.VAlign.VAlignCenter
+        cell.shapes(note).insert(text)
+
+
+def layout_size(gds):
+    layout = db.Layout()
+    layout.read(gds)
+    box = layout.top_cell().dbbox()
+    return box.width(), box.height()
+
+
 def plot(gds, ext, png, width=1200, height=1100):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.set_config("text-color", "#000000")
-    view.set_config("default-text-size", "0.6")
+    # legend and names grow with the drawing; 55 um is the height of the core
+    scale = max(1.0, max(layout_size(gds)) / 55.0)
+    view.set_config("default-text-size", f"{0.6 * scale:.2f}")
     view.set_config("text-point-mode", "false")
     index = view.load_layout(gds, False)
     layout = view.cellview(index).layout()
-    add_legend(layout, layout.top_cell())
-    add_names(layout, layout.top_cell(), ext)
+    add_legend(layout, layout.top_cell(), scale)
+    if ext:
+        add_names(layout, layout.top_cell(), ext)
+    else:
+        add_cell_names(layout, layout.top_cell())
     view.clear_layers()
 
     for name, source, fill, frame, pattern, _ in LAYERS + [("notes", "1000/0", 0, 0, 0, None)]:
@@ -125,6 +164,10 @@ def plot(gds, ext, png, width=1200, height=1100):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot.py LAYOUT.gds LAYOUT.ext OUT.png")
-    plot(*sys.argv[1:])
+    # a cell's devices are named from its extraction; an assembly's cells from its instances
+    if len(sys.argv) == 4:
+        plot(*sys.argv[1:])
+    elif len(sys.argv) == 3:
+        plot(sys.argv[1], None, sys.argv[2])
+    else:
+        sys.exit("usage: plot.py LAYOUT.gds [LAYOUT.ext] OUT.png")
