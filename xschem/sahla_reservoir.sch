@@ -6,7 +6,6 @@ S {}
 E {}
 T {series resistors: res_high_po 1.41/85.63, 20 kOhm at tt, outside the loop; with the reservoir and the ADC's 2 pF they put a differential pole near 1 MHz, which cuts the noise that the ADC samples above the closed-loop bandwidth} 0 -220 0 0 0.3 0.3 {}
 T {reservoir: 3 pF across the outputs, as two MIM capacitors of 27.3 x 27.3 um turned opposite ways so that each output carries one bottom plate. It filters and feeds the differential signal only (6 pF a side to the differential kick of the track switch, a quarter of the difference, settled within the track phase), so the common-mode loop sees just the ADC's 2 pF behind 20 kOhm} 0 -190 0 0 0.3 0.3 {}
-T {estimated wire loads} 500 160 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -100 0 0 {name=p1 lab=outp}
 C {iopin.sym} 0 -80 0 0 {name=p2 lab=outn}
 C {iopin.sym} 0 -60 0 0 {name=p3 lab=voutp}
@@ -26,15 +25,3 @@ C {lab_pin.sym} 400 30 0 1 {name=l8 lab=voutn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C2 model=cap_mim_m3_1 W=27.3 L=27.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l9 lab=voutn}
 C {lab_pin.sym} 500 30 0 1 {name=l10 lab=voutp}
-C {capa.sym} 500 200 0 0 {name=C3 m=1 value=10f}
-C {lab_pin.sym} 500 170 0 1 {name=l11 lab=outp}
-C {lab_pin.sym} 500 230 0 1 {name=l12 lab=vss}
-C {capa.sym} 600 200 0 0 {name=C4 m=1 value=10f}
-C {lab_pin.sym} 600 170 0 1 {name=l13 lab=outn}
-C {lab_pin.sym} 600 230 0 1 {name=l14 lab=vss}
-C {capa.sym} 700 200 0 0 {name=C5 m=1 value=10f}
-C {lab_pin.sym} 700 170 0 1 {name=l15 lab=voutp}
-C {lab_pin.sym} 700 230 0 1 {name=l16 lab=vss}
-C {capa.sym} 800 200 0 0 {name=C6 m=1 value=10f}
-C {lab_pin.sym} 800 170 0 1 {name=l17 lab=voutn}
-C {lab_pin.sym} 800 230 0 1 {name=l18 lab=vss}
