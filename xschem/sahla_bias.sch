@@ -12,7 +12,6 @@ T {replica loops: the feed passes a replica input device and one tail unit, whos
 T {ota replica input: 2 x 12/1 lvt in the pair's 6 um fingers on inp and inn, their body on the pair's, at twice the pair's current density, so the replica tail sits below the tail by more than the few mV that gradients can give and over-cancels the tail's output conductance (design notes)} 3440 -110 0 0 0.2 0.2 {}
 T {error replica input: 32/1 lvt on the reference, the error pair's current density} 4340 -80 0 0 0.2 0.2 {}
 T {replica: half the diode in its own units, five 5.5/0.7 fingers for 5 uA, with its well held 0.25 V below vdd (5 uA in 50 kOhm), gate and drain on vbg} 1940 -140 0 0 0.2 0.2 {}
-T {estimated wire loads} 140 160 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 -280 0 0 {name=p2 lab=vss}
 C {iopin.sym} 0 -260 0 0 {name=p3 lab=ibias}
@@ -68,18 +67,6 @@ C {lab_pin.sym} 2620 0 0 1 {name=l32 lab=well}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 0 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -30 0 1 {name=l33 lab=vbg}
 C {lab_pin.sym} 2900 30 0 1 {name=l34 lab=vdd}
-C {capa.sym} 200 250 0 0 {name=C3 m=1 value=20f}
-C {lab_pin.sym} 200 220 0 1 {name=l35 lab=nbias}
-C {lab_pin.sym} 200 280 0 1 {name=l36 lab=vss}
-C {capa.sym} 300 250 0 0 {name=C4 m=1 value=15f}
-C {lab_pin.sym} 300 220 0 1 {name=l37 lab=vbg}
-C {lab_pin.sym} 300 280 0 1 {name=l38 lab=vss}
-C {capa.sym} 400 250 0 0 {name=C5 m=1 value=5f}
-C {lab_pin.sym} 400 220 0 1 {name=l39 lab=ibias}
-C {lab_pin.sym} 400 280 0 1 {name=l40 lab=vss}
-C {capa.sym} 500 250 0 0 {name=C6 m=1 value=30f}
-C {lab_pin.sym} 500 220 0 1 {name=l41 lab=well}
-C {lab_pin.sym} 500 280 0 1 {name=l42 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=M7 L=2 W=16 nf=4 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 1 {name=l43 lab=feed}
 C {lab_pin.sym} 3180 0 0 0 {name=l44 lab=nbias}
@@ -125,21 +112,6 @@ C {lab_pin.sym} 5620 -30 0 1 {name=l75 lab=ereplica}
 C {lab_pin.sym} 5580 0 0 0 {name=l76 lab=etailgate}
 C {lab_pin.sym} 5620 30 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 5620 0 0 1 {name=l78 lab=vss}
-C {capa.sym} 600 250 0 0 {name=C7 m=1 value=15f}
-C {lab_pin.sym} 600 220 0 1 {name=l79 lab=tailgate}
-C {lab_pin.sym} 600 280 0 1 {name=l80 lab=vss}
-C {capa.sym} 700 250 0 0 {name=C8 m=1 value=15f}
-C {lab_pin.sym} 700 220 0 1 {name=l81 lab=etailgate}
-C {lab_pin.sym} 700 280 0 1 {name=l82 lab=vss}
-C {capa.sym} 800 250 0 0 {name=C9 m=1 value=5f}
-C {lab_pin.sym} 800 220 0 1 {name=l83 lab=feed}
-C {lab_pin.sym} 800 280 0 1 {name=l84 lab=vss}
-C {capa.sym} 900 250 0 0 {name=C10 m=1 value=5f}
-C {lab_pin.sym} 900 220 0 1 {name=l85 lab=replica}
-C {lab_pin.sym} 900 280 0 1 {name=l86 lab=vss}
-C {capa.sym} 1000 250 0 0 {name=C11 m=1 value=5f}
-C {lab_pin.sym} 1000 220 0 1 {name=l87 lab=ereplica}
-C {lab_pin.sym} 1000 280 0 1 {name=l88 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 6300 0 0 0 {name=R3 W=0.35 L=322 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6300 -30 0 1 {name=l100 lab=vdd}
 C {lab_pin.sym} 6300 30 0 1 {name=l101 lab=body}
@@ -151,7 +123,4 @@ C {lab_pin.sym} 6580 0 0 0 {name=l105 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6900 0 0 0 {name=C12 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 6900 -30 0 1 {name=l106 lab=body}
 C {lab_pin.sym} 6900 30 0 1 {name=l107 lab=vss}
-C {capa.sym} 1100 250 0 0 {name=C13 m=1 value=10f}
-C {lab_pin.sym} 1100 220 0 1 {name=l108 lab=body}
-C {lab_pin.sym} 1100 280 0 1 {name=l109 lab=vss}
 T {pair body: 350 and 150 kOhm put it at 0.3 vdd for 2.4 uA, 0.34 to 0.38 V over the corners, so the pair's source-body junction sees at most 0.24 V forward and carries under 1 nA; 0.5 pF holds it against the pair's junction and gate coupling} 6300 -140 0 0 0.2 0.2 {}
