@@ -46,15 +46,11 @@ save cmsense vcmloop#branch
 
 * the offset stands for a gate-source voltage difference between the replica inputs (sahla_bias M11
 * and M12) and the pair, which sets the tail against its drain voltage. The kit's instances carry a
-* delvto of their own (corner and mismatch), so the offset is added to it; an offset of +5 mV in
-* series with the gates is a threshold shift of -5 mV
-let base11 = @m.xdut.xbias.xm11.msky130_fd_pr__nfet_01v8_lvt[delvto]
-let base12 = @m.xdut.xbias.xm12.msky130_fd_pr__nfet_01v8_lvt[delvto]
+* delvto of their own (corner and mismatch), so the offset is added to it, on every finger that the
+* netlist holds (measure.replica names them from the netlist)
+shell env PYTHONPATH=$ROOT python3 -m measure.replica cells.spice --cell sahla_bias --instance xdut.xbias --gates inp inn --channel tailgate replica --script replica_offset.cir
 foreach offset 5e-3 -5e-3
-  let shift11 = base11 - $offset
-  let shift12 = base12 - $offset
-  alter @m.xdut.xbias.xm11.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&shift11
-  alter @m.xdut.xbias.xm12.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&shift12
+  source replica_offset.cir
   foreach level 0.50 0.75
     alter vcommon dc = $level
     alter @icmloop[acmag] = 0
