@@ -36,3 +36,8 @@ build/layout/sahla_core.ext: build/layout/sahla_core.gds layout/extract.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/extract.tcl) </dev/null >extract.log 2>&1 \
 		|| { tail -20 extract.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+layout-plot: doc/sahla_layout.png
+
+doc/sahla_layout.png: build/layout/sahla.gds layout/plot.py | $(VENV)/ready
+	$(PYTHON_EXE) layout/plot.py build/layout/sahla.gds $@

@@ -127,7 +127,7 @@ def layout_size(gds):
     return box.width(), box.height()
 
 
-def plot(gds, ext, png, width=1200, height=1100):
+def plot(gds, ext, png, width=1200):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -157,6 +157,9 @@ def plot(gds, ext, png, width=1200, height=1100):
             props.width = 1
             view.insert_layer(view.end_layers(), props)
 
+    # the picture takes the drawing's shape, legend included, with a margin
+    box = layout.top_cell().dbbox()
+    height = round(width * box.height() / box.width() * 1.08)
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, width, height)
