@@ -77,5 +77,11 @@ alterparam sensorcm=0.50
 reset
 tran 20n 50u 0 20n
 wrdata g2_held_low.txt v(voutp) v(voutn)
+
+* gain 8, OTA outputs held, the sensor at 0.50 V
+alterparam gain8=1
+reset
+tran 20n 50u 0 20n
+wrdata g8_held_low.txt v(voutp) v(voutn)
 .endc
 .end

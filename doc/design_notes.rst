@@ -486,6 +486,63 @@ The drawing met these failures:
 - signoff's flattened extraction renames nets, so ``make centroids`` runs an extraction of its
   own (layout/extract.tcl) on the built GDS.
 
+Drawing the other cells
+-----------------------
+
+Every leaf cell is now drawn by a Magic Tcl script of its own (layout/CELL.tcl), and each has a
+configuration of kind analog (signoff/CELL.toml) with a row on the cell alone. The drawing met
+these failures:
+
+- sahla_feedback: with the string as equal res_high_po units of 2.85 x 9.37 um, the gain-8 ratio
+  read ±0.59 % of mismatch (3 sigma of 20 samples, schematic) against the ±0.32 % of the
+  gain-error budget. The kit's mismatch of a unit falls as the root of its area, and R1 holds
+  only 7 units. The units are now res_high_po_5p73, 5.73 x 20.07 um (four times the area):
+  ±0.26 % on the schematic and -0.21 to +0.20 % on the extraction (row
+  strings_ratio_g8_mismatch).
+- sahla_feedback: Magic extracts poly resistors of 2.85 and 5.73 um width as the kit's
+  fixed-width devices (res_high_po_2p85, res_high_po_5p73), whose resistance differs from the
+  generic res_high_po at the same size (at 2.85 um, 130.4 Ohm + 113.56 Ohm/um against 143 Ohm +
+  113.9 Ohm/um). The schematic now uses the fixed-width device, so the ratios solved on it hold
+  on the extraction.
+- sahla_feedback: whole units cannot give the three drawn ratios and the old total together. The
+  67 units (R1 7, R2a 6, R2b 9, R3 45, 1209.6 Ohm each at tt, the sensor's 500 Ohm leg counted
+  as 0.413 of a unit) give the gains 8.0935, 4.0258 and 2.0077 from the sensor, within 0.08 % of
+  the drawn ratios, at a total of 81.04 kOhm, 9.3 % below the 89.36 kOhm before. A search over
+  whole counts up to 380 units found no set within ±6 % of the old total that holds all three
+  ratios within 0.12 %. The lower total loads the OTA more: gain 8 at ff_hot moved from -0.79 to
+  -0.95 % on the schematic.
+- sahla_stage2: the kit's MIM generator clamps W and L to 30 um unless wmax and lmax are given,
+  so the 44 x 44 um Miller capacitors would have been drawn at 30 x 30 um. The script passes
+  wmax 44 and lmax 44.
+- sahla_switch: once drawn, gb led g by 61 ps at ss_cold (48 ps on the other edge), against 23 ps
+  on the schematic: about 2 fF of wiring on the inverted select slowed the true path through the
+  0.84/0.42 input inverter. The inverter is now 1.68/0.84, and the worst skew is 15 ps (row
+  edge_skew, 50 ps at most).
+- sahla_bias: the body via on the replica inputs' p-tap ring touched the inn gate line; LVS found
+  the short, and the body joins the ring on its left side now.
+- sahla_cmsense, sahla_bias: metal3 under or beside the MIM capacitors kept less than the 1.2 um
+  from a bottom plate and 1.34 um from the capacitor layer that capm.2b and capm.11 ask, and a
+  metal4 notch of 0.395 um lay against a top plate (met4.5b asks 0.4 um beside wide metal4). The
+  capacitor rows moved up, C1 and C12 share one bottom plate on vss, and the notch is filled.
+- The tap nodes of the drawn strings carry 14 to 32 fF (tap 14.4, tapa 18.5, tapc 25.9, tapb
+  31.9 fF) against the 5 fF estimates of the schematic. The differential margin at ff_hot fell
+  from 75.6 to 69.0 degrees with the drawn string alone.
+- The replica-offset bench named the replica inputs M11 and M12 by their schematic instances; in
+  the extraction each is two fingers with names of Magic's (x88, x91, ...), and ngspice stopped on
+  the unknown device. measure.replica now names the fingers from the simulated netlist (nfets
+  with their gates on inp or inn between tailgate and replica), and the bench adds the offset to
+  each finger's own delvto.
+- Three planted faults (clamp_open, miller_cap_tenth, replica_body_on_substrate) changed only the
+  schematic, which the sign-off no longer simulates for a drawn cell. Each patch now changes the
+  layout script with the schematic, so that the faulty cell still matches its schematic and the
+  extraction carries the fault.
+- sahla (the assembled IP): the 1.2 um via4 landings on the bias's 0.4 um input lines left a
+  0.245 um notch against the bias's 2 um edge pads (met4.2 in both decks). Each landing now spans
+  the pad's full height and runs into it.
+- sahla: Magic sees sahla_feedback as 66.445 um tall, 0.005 um more than its label positions
+  suggest, so the mirrored lower string hung 0.005 um below the IP's origin. It is placed at
+  66.445.
+
 The model
 ---------
 

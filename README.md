@@ -57,15 +57,22 @@ The datasheet is doc/datasheet.rst.
 
 ## Pins
 
-| pin | direction | function |
-|---|---|---|
-| vdd, vss | supply | 1.2 V analog rail and ground |
-| vdig | supply | 1.8 V logic supply for the switch drivers |
-| ibias | input | 5 uA reference current into the IP |
-| vcm | input | output common-mode reference, 0.6 V |
-| vinp, vinn | input | from the sensor |
-| voutp, voutn | output | to the ADC; voutp - voutn = gain x (vinp - vinn) at the sensor |
-| sel2, sel4, sel8 | input | tap selects at vdig level, active high, from sahla_gainctl; one is high except during a change, when two are |
+| pin | direction | function | layout pin (um, IP's lower-left corner at 0, 0) |
+|---|---|---|---|
+| vdd, vss | supply | 1.2 V analog rail and ground | metal5 on the bottom edge: vdd x 238.4 to 241.6, vss x 98.4 to 101.6 |
+| vdig | supply | 1.8 V logic supply for the switch drivers | metal4 on the left edge, y 116.1 to 116.9 |
+| ibias | input | 5 uA reference current into the IP | metal4 on the left edge, y 93.82 to 94.62 |
+| vcm | input | output common-mode reference, 0.6 V | metal4 on the bottom edge, x 289 to 291 |
+| vinp, vinn | input | from the sensor | metal4 on the left edge: vinp y 219.43 to 220.43, vinn y 3.01 to 4.01 |
+| voutp, voutn | output | to the ADC; voutp - voutn = gain x (vinp - vinn) at the sensor | metal4 on the right edge: voutp y 187.535 to 189.535, voutn y 184.035 to 186.035 |
+| sel2, sel4, sel8 | input | tap selects at vdig level, active high, from sahla_gainctl; one is high except during a change, when two are | metal4 on the left edge, centred on y 108.0, 106.0 and 104.0 |
+
+The IP is 395.94 x 223.445 um. Its views are the GDS and LEF that `make layout` writes
+(build/layout/sahla.gds, build/layout/sahla.lef), the schematic netlist of the whole IP
+(build/netlist/sahla_macro.spice, from `make netlist`) and an xschem symbol, xschem/sahla.sym,
+with the pins in the order of the subcircuit (vdd vss vdig ibias vcm vinp vinn voutp voutn sel2
+sel4 sel8). The symbol's instance includes sahla_macro.spice by name, so that file goes on the
+simulator's include path.
 
 ## Gain-control logic
 
@@ -151,87 +158,89 @@ common-mode supply rejection and gain-change overshoot rows are taken at both en
 ## Results
 
 Every figure below comes from `signoff run signoff/sahla.toml` (the sign-off of `make check`),
-which simulates the drawn sahla_core from its extraction (capacitance only) and the other cells
-from their schematics. The source column says so as "extracted core". Mismatch rows take 20
-seeded samples at tt and give the worst end of mean ± 3 sigma. Rows from
-tap_switch_resistance_low down are the project's own. The run ends in SIGNOFF PASS. The pending
-list (signoff/pending) holds, under keys of the project's own, the parts not built yet (the
-layout of the other cells and of the whole IP, and the chopped input stage), one goal that is
-not met: every gain within ±1 % at every corner, crossing and 3 sigma, which gain 8 misses (design
+which simulates every leaf cell from its extraction (capacitance only); the source column says so
+as "extracted". In the function and gain-change benches the bench's own standard-cell drivers
+of the selects, which stand for the gain logic outside the IP, are simulated from the kit's SPICE
+netlist, and signoff marks those rows as on the schematic; the IP's cells there are extracted
+too. Mismatch rows take 20 seeded samples at tt and give the worst end of mean ± 3 sigma. Rows
+from tap_switch_resistance_low down are the project's own. The run ends in SIGNOFF PASS. The
+pending list (signoff/pending) holds, under keys of the project's own, the parts not built yet
+(the chopped input stage, and the replica inputs drawn beside the OTA pair), one goal that is not
+met: every gain within ±1 % at every corner, crossing and 3 sigma, which gain 8 misses (design
 notes, gain-error budget), and the misses of `make crossings` beyond the sign-off corners (below).
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| gain_error_g2 | within ±2 % | +0.05 % | +0.25 % | -0.27 % | extracted core |
-| gain_error_g8 | within ±2 % | +0.11 % | +0.69 % | -0.79 % | extracted core |
-| gain_error_g2_mismatch | within ±2 % (3 sigma) | -0.16 to +0.27 % | | | extracted core |
-| gain_error_g8_mismatch | within ±2 % (3 sigma) | -0.21 to +0.43 % | | | extracted core |
-| thd (gain 8, 20 kHz, 0.8 Vpp) | -60 dB or less | -85.2 dB | -70.3 dB | -86.2 dB | extracted core |
-| bandwidth_g8 | 400 kHz or more | 634 kHz | 534 kHz | 742 kHz | extracted core |
-| noise_g8 (100 Hz to 100 kHz) | 25 uVrms or less | 10.5 uV | 10.3 uV | 11.1 uV | extracted core |
-| output_cm | within ±15 mV | -1.36 mV | -1.76 mV | -0.52 mV | extracted core |
-| output_cm_mismatch | within ±15 mV (3 sigma) | -9.3 to +6.0 mV | | | extracted core |
-| junction_current (70 C) | 1 % or less | 0.017 % | 0.029 % | 0.009 % | extracted core |
-| supply_current | 300 uA or less | 131.4 uA | | | extracted core |
-| dm_phase_margin (gain 2) | 50 degrees or more | 79.2 | 82.7 | 75.6 | extracted core |
-| cm_phase_margin | 50 degrees or more | 72.8 | 77.7 | 67.9 | extracted core |
-| dm_step_ringing | 2 % or less | 0 % | 0 % | 0 % | extracted core |
-| cm_step_ringing | 2 % or less | 0.017 % | 0.060 % | 0.004 % | extracted core |
-| startup | 20 us or less | 1.41 us | 1.67 us | 1.11 us | extracted core |
-| function_typical, function | 1 % or less | 0.04 % | 0.30 % | 0.36 % | extracted core |
-| offset_sigma (stretch) | 2 mV or less | 1.41 mV | | | extracted core |
-| dynamic_range (stretch) | 65 dB or more | 70.5 dB | 70.7 dB | 70.1 dB | model |
-| model_bandwidth | within ±15 % | +0.56 % | +0.52 % | +0.57 % | model against extracted core |
+| gain_error_g2 | within ±2 % | -0.05 % | +0.18 % | -0.40 % | extracted |
+| gain_error_g8 | within ±2 % | +0.05 % | +0.71 % | -0.94 % | extracted |
+| gain_error_g2_mismatch | within ±2 % (3 sigma) | -0.15 to +0.08 % | | | extracted |
+| gain_error_g8_mismatch | within ±2 % (3 sigma) | -0.13 to +0.22 % | | | extracted |
+| thd (gain 8, 20 kHz, 0.8 Vpp) | -60 dB or less | -84.7 dB | -70.2 dB | -85.7 dB | extracted |
+| bandwidth_g8 | 400 kHz or more | 635 kHz | 539 kHz | 737 kHz | extracted |
+| noise_g8 (100 Hz to 100 kHz) | 25 uVrms or less | 10.3 uV | 10.1 uV | 11.0 uV | extracted |
+| output_cm | within ±15 mV | -1.16 mV | -1.48 mV | -0.47 mV | extracted |
+| output_cm_mismatch | within ±15 mV (3 sigma) | -9.8 to +6.5 mV | | | extracted |
+| junction_current (70 C) | 1 % or less | 0.024 % | 0.042 % | 0.013 % | extracted |
+| supply_current | 300 uA or less | 131.2 uA | | | extracted |
+| dm_phase_margin (gain 2) | 50 degrees or more | 70.7 | 72.7 | 69.0 | extracted |
+| cm_phase_margin | 50 degrees or more | 71.6 | 76.1 | 67.0 | extracted |
+| dm_step_ringing | 2 % or less | 0 % | 0 % | 0 % | extracted |
+| cm_step_ringing | 2 % or less | 0.062 % | 0.124 % | 0.023 % | extracted |
+| startup | 20 us or less | 1.65 us | 1.95 us | 1.33 us | extracted |
+| function_typical, function | 1 % or less | 0.03 % | 0.31 % | 0.43 % | extracted |
+| offset_sigma (stretch) | 2 mV or less | 1.01 mV | | | extracted |
+| dynamic_range (stretch) | 65 dB or more | 70.7 dB | 70.8 dB | 70.3 dB | model |
+| model_bandwidth | within ±15 % | +0.52 % | +0.61 % | +0.49 % | model against extracted |
 | logic_bench, logic_reset | 0 | 0, 0 | | | RTL in Icarus |
 | flow_setup_slack, flow_hold_slack | 0 ns or more | 1.147, 0.109 ns | | | routed layout, slow and fast libraries |
 | flow_drc, flow_antenna | 0 | 0, 0 | | | routed layout |
-| tap_switch_resistance_low (sensor at 0.50 V) | 2 kOhm or less | 0.31 kOhm | 0.49 kOhm | 0.27 kOhm | schematic (switch bench) |
-| tap_switch_resistance_high (sensor at 0.75 V) | 2 kOhm or less | 0.42 kOhm | 1.31 kOhm | 0.31 kOhm | schematic (switch bench) |
-| ota_open_loop_hd3 (0.2 V per side) | -50 dB or less | -62.3 dB | -59.9 dB | -62.8 dB | extracted core |
-| gain_error_g4 | within ±2 % | +0.07 % | +0.40 % | -0.44 % | extracted core |
-| gain_error_g4_mismatch | within ±2 % (3 sigma) | -0.21 to +0.35 % | | | extracted core |
-| bandwidth_g4 | 400 kHz or more | 815 kHz | 666 kHz | 1002 kHz | extracted core |
-| thd_g4 (gain 4, 20 kHz, 0.8 Vpp) | -60 dB or less | -89.4 dB | -70.9 dB | -90.5 dB | extracted core |
-| dm_phase_margin_g4 | 50 degrees or more | 85.1 | 88.1 | 81.9 | extracted core |
-| gain_change_gain_error_g4 | within ±2 % | +0.06 % | +0.39 % | -0.44 % | extracted core |
-| sampled_noise (100 Hz to 100 MHz over 8) | 30 uVrms or less | 24.4 uV | 22.2 uV | 27.5 uV | extracted core |
-| cm_step_overshoot (20 mV on vcm) | 10 % or less | 0.47 % | 0 % | 1.52 % | extracted core |
-| cm_step_settling (to 1 %) | 1 us or less | 0.23 us | 0.30 us | 0.30 us | extracted core |
-| cm_phase_margin_well (kit's n-well diode on nd) | 50 degrees or more | 70.8 | 75.5 | 66.1 | extracted core |
-| cm_loop_gain_low (signed, 10 Hz, sensor at 0.50 V) | 10 or more | +186.6 | +70.9 | +351.6 | extracted core |
-| cm_loop_gain_high (signed, 10 Hz, sensor at 0.75 V) | 10 or more | +1442 | +1458 | +3674 | extracted core |
-| cm_loop_gain_magnitude_low, _high | 10 or more | 186.6, 1443 | 70.9, 1458 | 351.6, 3674 | extracted core |
-| sensor_cm_low_output_cm (0.50 V) | within ±15 mV | -0.41 mV | 0.81 mV | -0.10 mV | extracted core |
-| sensor_cm_high_output_cm (0.75 V) | within ±15 mV | -1.54 mV | -2.05 mV | -0.45 mV | extracted core |
-| sensor_cm_low_gain_error_g2, _g4, _g8 | within ±2 % | +0.07, +0.09, +0.15 % | +0.28, +0.43, +0.76 % | -0.25, -0.42, -0.74 % | extracted core |
-| sensor_cm_high_gain_error_g2, _g4, _g8 | within ±2 % | +0.02, +0.02, +0.01 % | +0.19, +0.27, +0.44 % | -0.30, -0.49, -0.87 % | extracted core |
-| gain_change_settling (margin before ready) | 0 us or more | 2.98 us | 2.73 us | 3.13 us | extracted core |
-| gain_change_overshoot | 1 % or less | 0.002 % | 0.001 % | 0.004 % | extracted core |
-| gain_change_gain_error_g8, _g2 | within ±2 % | +0.09, +0.05 % | +0.67, +0.25 % | -0.80, -0.27 % | extracted core |
-| overload_recovery | 3.9 us or less | 1.04 us | 1.25 us | 0.88 us | extracted core |
-| psrr_common_mode (10 kHz) | 40 dB or more | 52.4 dB | 49.6 dB | 53.0 dB | extracted core |
-| psrr_mismatch (10 kHz, every sample) | 60 dB or more | 79.4 dB least | | | extracted core |
-| cm_phase_margin_low (sensor at 0.50 V) | 50 degrees or more | 73.5 | 79.0 | 68.5 | extracted core |
-| cm_phase_margin_high (sensor at 0.75 V) | 50 degrees or more | 72.0 | 76.9 | 66.8 | extracted core |
-| cm_loop_gain_offset_plus_low (replica +5 mV, 0.50 V) | 10 or more | +233.1 | +95.9 | +409.5 | extracted core |
-| cm_loop_gain_offset_minus_low (replica -5 mV, 0.50 V) | 10 or more | +151.4 | +53.7 | +303.8 | extracted core |
-| cm_loop_gain_offset_plus_high (replica +5 mV, 0.75 V) | 10 or more | +1581 | +1649 | +8501 | extracted core |
-| cm_loop_gain_offset_minus_high (replica -5 mV, 0.75 V) | 10 or more | +1321 | +1298 | +2426 | extracted core |
-| psrr_common_mode_low (sensor at 0.50 V) | 40 dB or more | 50.4 dB | 42.5 dB | 52.8 dB | extracted core |
-| psrr_common_mode_high (sensor at 0.75 V) | 40 dB or more | 52.5 dB | 50.0 dB | 53.0 dB | extracted core |
-| gain_change_overshoot_low (sensor at 0.50 V) | 1 % or less | 0.0018 % | 0.0004 % | 0.0033 % | extracted core |
-| gain_change_overshoot_high (sensor at 0.75 V) | 1 % or less | 0.0023 % | 0.0005 % | 0.0047 % | extracted core |
-| gain_change_overshoot_mismatch | 1 % or less (3 sigma) | 0.0023 % | | | extracted core |
-| model_phase_margin (the model at gain 2) | 50 degrees or more | 78.7 | 82.4 | 75.3 | model |
-| model_settling (0.1 % of a 0.8 V step, gain 2) | within ±10 % | +0.03 % | -0.17 % | +0.55 % | model against extracted core |
-| model_thd_100k (gain 8, 100 kHz, 0.8 Vpp) | within ±2 dB | -0.61 dB | +0.23 dB | -0.70 dB | model against extracted core |
-| model_cm_settling (1 % of a 20 mV vcm step) | within ±25 % | +1.3 % | +1.0 % | +3.3 % | model against extracted core |
+| tap_switch_resistance_low (sensor at 0.50 V) | 2 kOhm or less | 0.28 kOhm | 0.45 kOhm | 0.23 kOhm | extracted string (switch bench) |
+| tap_switch_resistance_high (sensor at 0.75 V) | 2 kOhm or less | 0.39 kOhm | 1.28 kOhm | 0.28 kOhm | extracted string (switch bench) |
+| ota_open_loop_hd3 (0.2 V per side) | -50 dB or less | -62.4 dB | -60.1 dB | -62.8 dB | extracted |
+| gain_error_g4 | within ±2 % | -0.01 % | +0.36 % | -0.57 % | extracted |
+| gain_error_g4_mismatch | within ±2 % (3 sigma) | -0.12 to +0.12 % | | | extracted |
+| bandwidth_g4 | 400 kHz or more | 827 kHz | 678 kHz | 1010 kHz | extracted |
+| thd_g4 (gain 4, 20 kHz, 0.8 Vpp) | -60 dB or less | -88.9 dB | -70.8 dB | -89.8 dB | extracted |
+| dm_phase_margin_g4 | 50 degrees or more | 78.8 | 80.5 | 77.0 | extracted |
+| gain_change_gain_error_g4 | within ±2 % | -0.01 % | +0.36 % | -0.57 % | extracted |
+| sampled_noise (100 Hz to 100 MHz over 8) | 30 uVrms or less | 23.8 uV | 21.8 uV | 26.8 uV | extracted |
+| cm_step_overshoot (20 mV on vcm) | 10 % or less | 0.52 % | 0 % | 1.64 % | extracted |
+| cm_step_settling (to 1 %) | 1 us or less | 0.24 us | 0.30 us | 0.33 us | extracted |
+| cm_phase_margin_well (kit's n-well diode on nd) | 50 degrees or more | 69.6 | 74.0 | 65.3 | extracted |
+| cm_loop_gain_low (signed, 10 Hz, sensor at 0.50 V) | 10 or more | +185.6 | +69.4 | +355.8 | extracted |
+| cm_loop_gain_high (signed, 10 Hz, sensor at 0.75 V) | 10 or more | +1403 | +1421 | +3435 | extracted |
+| cm_loop_gain_magnitude_low, _high | 10 or more | 185.6, 1403 | 69.4, 1421 | 355.8, 3435 | extracted |
+| sensor_cm_low_output_cm (0.50 V) | within ±15 mV | -0.21 mV | 1.16 mV | -0.07 mV | extracted |
+| sensor_cm_high_output_cm (0.75 V) | within ±15 mV | -1.33 mV | -1.77 mV | -0.39 mV | extracted |
+| sensor_cm_low_gain_error_g2, _g4, _g8 | within ±2 % | -0.03, +0.02, +0.10 % | +0.20, +0.40, +0.78 % | -0.38, -0.54, -0.89 % | extracted |
+| sensor_cm_high_gain_error_g2, _g4, _g8 | within ±2 % | -0.08, -0.06, -0.05 % | +0.11, +0.23, +0.44 % | -0.43, -0.62, -1.03 % | extracted |
+| gain_change_settling (margin before ready) | 0 us or more | 2.95 us | 2.71 us | 3.15 us | extracted |
+| gain_change_overshoot | 1 % or less | 0.003 % | 0.001 % | 0.006 % | extracted |
+| gain_change_gain_error_g8, _g2 | within ±2 % | +0.03, -0.05 % | +0.68, +0.18 % | -0.95, -0.40 % | extracted |
+| overload_recovery | 3.9 us or less | 1.04 us | 1.25 us | 0.88 us | extracted |
+| psrr_common_mode (10 kHz) | 40 dB or more | 51.8 dB | 49.3 dB | 52.4 dB | extracted |
+| psrr_mismatch (10 kHz, every sample) | 60 dB or more | 77.2 dB least | | | extracted |
+| cm_phase_margin_low (sensor at 0.50 V) | 50 degrees or more | 72.1 | 77.1 | 67.6 | extracted |
+| cm_phase_margin_high (sensor at 0.75 V) | 50 degrees or more | 70.7 | 75.3 | 65.9 | extracted |
+| cm_loop_gain_offset_plus_low (replica +5 mV, 0.50 V) | 10 or more | +231.8 | +93.6 | +414.1 | extracted |
+| cm_loop_gain_offset_minus_low (replica -5 mV, 0.50 V) | 10 or more | +150.6 | +52.7 | +307.5 | extracted |
+| cm_loop_gain_offset_plus_high (replica +5 mV, 0.75 V) | 10 or more | +1534 | +1603 | +7456 | extracted |
+| cm_loop_gain_offset_minus_high (replica -5 mV, 0.75 V) | 10 or more | +1288 | +1268 | +2308 | extracted |
+| psrr_common_mode_low (sensor at 0.50 V) | 40 dB or more | 50.0 dB | 42.2 dB | 52.2 dB | extracted |
+| psrr_common_mode_high (sensor at 0.75 V) | 40 dB or more | 51.9 dB | 49.7 dB | 52.4 dB | extracted |
+| gain_change_overshoot_low (sensor at 0.50 V) | 1 % or less | 0.0029 % | 0.0006 % | 0.0056 % | extracted |
+| gain_change_overshoot_high (sensor at 0.75 V) | 1 % or less | 0.0038 % | 0.0008 % | 0.0080 % | extracted |
+| gain_change_overshoot_mismatch | 1 % or less (3 sigma) | 0.0040 % | | | extracted |
+| model_phase_margin (the model at gain 2) | 50 degrees or more | 70.4 | 72.4 | 68.7 | model |
+| model_settling (0.1 % of a 0.8 V step, gain 2) | within ±10 % | +0.33 % | +0.06 % | +1.03 % | model against extracted |
+| model_thd_100k (gain 8, 100 kHz, 0.8 Vpp) | within ±2 dB | -0.70 dB | +0.17 dB | -0.81 dB | model against extracted |
+| model_cm_settling (1 % of a 20 mV vcm step) | within ±25 % | +2.2 % | +2.7 % | +2.1 % | model against extracted |
 
 The sampled noise is the whole output noise that the ADC folds into its first Nyquist band at
 256 kS/s, referred to the input at gain 8. Against a full-scale sine (0.8 Vpp differential at the
-output) it gives a dynamic range of 63.2 dB at tt, 64.0 dB at ss_cold and 62.1 dB at ff_hot as
+output) it gives a dynamic range of 63.4 dB at tt, 64.2 dB at ss_cold and 62.4 dB at ff_hot as
 the ADC samples it, from the noise bench on the transistors; in the specification's band of
-100 Hz to 100 kHz the model gives 70.6, 70.7 and 70.2 dB (row dynamic_range). The kT/C noise of
+100 Hz to 100 kHz the model gives 70.7, 70.8 and 70.3 dB (row dynamic_range). The kT/C noise of
 the ADC's own 2 pF sampling capacitors, 64 uV differential at 27 C, is the ADC's and is not
 included.
 
@@ -249,42 +258,51 @@ the diode node, as ngspice reports them for each device ([ibs] and [ibd]), and d
 by the drain current of the error pair's device on that node (measure.junction, which names every
 vector from the simulated netlist, so it reads the extracted fingers as they come).
 
-`signoff run signoff/sahla_core.toml` judges the drawn core alone: zero DRC errors in KLayout
-and Magic, an LVS match, 556.5 fF of extracted wiring, an area of 2029.8 um², and the
-bulk-driven mirror's current ratio at 70 C (row mirror_ratio, 0.95 to 1.05): 1.029 at tt, 1.028
-at ss_cold and 1.029 at ff_hot on the extraction. The diode and the loads are equal units with no
-trim, so the ratio carries the effect of the loads' larger source-to-drain voltage (design
-review, case 6).
+Each drawn cell is judged alone by a configuration of its own, and the assembled IP by
+signoff/sahla_macro.toml, each with its DRC, LVS, extraction and a row (Layout, below); all end in
+SIGNOFF PASS. The core's row is the bulk-driven mirror's current ratio at 70 C (mirror_ratio,
+0.95 to 1.05): 1.029 at tt, 1.028 at ss_cold and 1.029 at ff_hot on the extraction. The diode and
+the loads are equal units with no trim, so the ratio carries the effect of the loads' larger
+source-to-drain voltage (design review, case 6).
 
-The rows that moved with the extraction are below, at their worst corner, against a run of the
-same configuration with sahla_core simulated from its schematic, which has no wire loads
-(`signoff run --only spec` of a copy of signoff/sahla.toml without the core's layout and the
-planted faults, not kept). The other rows moved by less than 1 % or, for the output common-mode
-rows, by 0.5 mV or less. The gain-change overshoots (below 0.005 %) and the model's settling
-errors (below 1 %) moved by more in relative terms and are left out.
+The rows that moved with the drawing of the other cells are below, at their worst corner,
+against the sign-off at commit 1082944, where only sahla_core was drawn and the other cells were
+simulated from their schematics with estimated wire loads (the figures that this table had
+before). The other rows moved by less than 1 % or, for the output common-mode rows, by 0.5 mV or
+less.
 
-| row | corner | schematic core | extracted core |
+| row | corner | core drawn, other cells from schematics | every cell extracted |
 |---|---|---|---|
-| dm_phase_margin | ff_hot | 76.6 | 75.6 |
-| cm_phase_margin | ff_hot | 70.8 | 67.9 |
-| cm_phase_margin_well | ff_hot | 68.9 | 66.1 |
-| cm_phase_margin_low | ff_hot | 71.4 | 68.5 |
-| cm_phase_margin_high | ff_hot | 69.7 | 66.8 |
-| cm_loop_gain_low | ss_cold | +70.0 | +70.9 |
-| cm_step_overshoot | ff_hot | 0.83 % | 1.52 % |
-| cm_step_settling | ff_hot | 0.19 us | 0.30 us |
-| startup | ss_cold | 1.58 us | 1.67 us |
-| junction_current | ss_cold | 0.028 % | 0.029 % |
-| output_cm_mismatch | tt, 3 sigma | -10.9 mV | -9.3 mV |
-| gain_error_g8_mismatch | tt, 3 sigma | +0.36 % | +0.43 % |
-| gain_error_g4_mismatch | tt, 3 sigma | +0.27 % | +0.35 % |
-| offset_sigma | tt | 1.15 mV | 1.41 mV |
-| psrr_mismatch | tt, least sample | 76.1 dB | 79.4 dB |
-| model_cm_settling | ff_hot | +1.7 % | +3.3 % |
+| dm_phase_margin | ff_hot | 75.6 | 69.0 |
+| dm_phase_margin | tt | 79.2 | 70.7 |
+| dm_phase_margin_g4 | ff_hot | 81.9 | 77.0 |
+| model_phase_margin | ff_hot | 75.3 | 68.7 |
+| cm_phase_margin | ff_hot | 67.9 | 67.0 |
+| gain_error_g8 | ff_hot | -0.79 % | -0.94 % |
+| gain_error_g4 | ff_hot | -0.44 % | -0.57 % |
+| gain_error_g2 | ff_hot | -0.27 % | -0.40 % |
+| sensor_cm_high_gain_error_g8 | ff_hot | -0.87 % | -1.03 % |
+| gain_error_g8_mismatch | tt, 3 sigma | +0.43 % | +0.22 % |
+| gain_error_g4_mismatch | tt, 3 sigma | +0.35 % | +0.12 % |
+| function | ff_hot | 0.36 % | 0.43 % |
+| startup | ss_cold | 1.67 us | 1.95 us |
+| cm_step_overshoot | ff_hot | 1.52 % | 1.64 % |
+| cm_step_settling | ff_hot | 0.30 us | 0.33 us |
+| cm_step_ringing | ss_cold | 0.060 % | 0.124 % |
+| junction_current | ss_cold | 0.029 % | 0.042 % |
+| output_cm_mismatch | tt, 3 sigma | -9.3 mV | -9.8 mV |
+| offset_sigma | tt | 1.41 mV | 1.01 mV |
+| psrr_mismatch | tt, least sample | 79.4 dB | 77.2 dB |
+| sampled_noise | ff_hot | 27.5 uV | 26.8 uV |
+| cm_loop_gain_offset_plus_high | ff_hot | +8501 | +7456 |
+| model_settling | ff_hot | +0.55 % | +1.03 % |
 
-The mismatch figures move because the extraction splits each device into its fingers, each with
-a mismatch draw of its own, so the 20 samples fall differently. The phase margins fall with the
-wiring capacitance on the first-stage outputs (59.2 and 59.0 fF) and on the diode node.
+The differential margins fall with the capacitance of the drawn strings' tap nodes (14 to 32 fF
+against 5 fF estimated). The gain errors at ff_hot move with the string's total, 81.04 kOhm
+drawn as 67 equal units against 89.36 kOhm before, which loads the OTA more (design notes,
+drawing the other cells); the ratio mismatch falls with the larger units. The mismatch figures
+of the whole amplifier also move because every extracted device is split into its fingers, each
+with a mismatch draw of its own, so the 20 samples fall differently.
 
 The same rows at four crossings beyond the corners (slow and cold at high supply, fast and hot
 at low supply, and passives against transistors both ways) are in doc/crossings.rst, made by
@@ -390,17 +408,68 @@ folder).
 
 ## Layout
 
-sahla_core is drawn by a short Magic Tcl script (layout/sahla_core.tcl) that places the kit's
-devices and wires them by hand. The cell is a column, 37.89 x 53.57 um. The OTA pair sits at the
-bottom and the error pair at the top, each two rows of two-finger units in common centroid
-(ABBAABBA over BAABBAAB) with a dummy finger at both ends of every row. The error pair's rows sit
-in substrate rings on vss; the OTA pair's rows sit in p-tap rings on body, an isolated p-well over
-a deep n-well, ringed by an n-well on vdd and a substrate ring on vss. The mirror sits between them, ringed by a p-tap: each of M3, M4, M7 (the diode) and M8 (the
-dummy diode) is two units of five 5.5/0.7 um fingers, every unit in an n-well of its own with its
-n-tap and a poly dummy at each end, in two rows (M7 M4 M3 M8 over M8 M3 M4 M7). The diode node
-nd is one drawn net: the error pair's drains, the diode's drains and the six wells of M3, M4 and
-M7. The wells of M8 are on M8's drain. stage1p and stage1n run as mirror images in metal4 with a
-vss line between them.
+Every leaf cell is drawn by a short Magic Tcl script of its own (layout/CELL.tcl) that places
+the kit's devices and wires them by hand, and layout/sahla.tcl places the seven cells, the string
+twice, into the IP, sahla, and wires them on metal4 and metal5. `make layout` builds every GDS
+into build/layout, and the LEF of the IP, build/layout/sahla.lef, which Magic writes with every
+metal but the pins as obstruction. Each leaf cell has a configuration of kind analog
+(signoff/CELL.toml) that checks its DRC in KLayout and Magic, its LVS against its schematic and
+its extraction, and runs a row on the cell alone at tt, ss_cold and ff_hot. signoff/sahla_macro.toml
+does the same for the assembled IP against the whole schematic (build/netlist/sahla_macro.spice,
+which `make netlist` joins from spice/ and the leaf netlists), checks its LEF, and runs the gain
+at 1 kHz on its extraction. Figures from the last `signoff run` of each configuration:
+
+| cell | size (um) | area (um²) | wiring (fF) | row on the cell alone | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| sahla_core | 37.89 x 53.57 | 2029.8 | 556.5 | mirror_ratio (70 C) | 0.95 to 1.05 | 1.029 | 1.028 | 1.029 |
+| sahla_feedback | 261.91 x 66.44 | 17401.3 | 509.4 | strings_ratio_g8 | within ±0.3 % | -0.005 % | -0.005 % | -0.007 % |
+| | | | | strings_ratio_g8_mismatch (3 sigma) | within ±0.32 % | -0.21 to +0.20 % | | |
+| sahla_stage2 | 97.72 x 72.40 | 7074.9 | 742.9 | stage2_gain (1 kHz, loaded) | 10 or more | 13.25 | 13.83 | 12.49 |
+| sahla_cmsense | 111.94 x 60.70 | 6794.8 | 451.1 | sense_error_mismatch (every sample) | within ±1 mV | -0.21 to +0.12 mV | | |
+| sahla_reservoir | 94.00 x 44.67 | 4198.5 | 184.6 | reservoir_pole | 0.7 to 1.4 MHz | 0.956 | 0.787 | 1.186 |
+| sahla_switch | 25.72 x 8.60 | 221.2 | 36.2 | edge_skew (g against gb) | 50 ps or less | 14.9 | 11.4 | 10.2 |
+| sahla_bias | 75.80 x 61.80 | 4684.4 | 672.5 | tail_ratio, etail_ratio | 3.6 to 4.4 | 3.876, 3.722 | 3.831, 3.780 | 3.911, 3.685 |
+| sahla | 395.94 x 223.45 | 88468.8 | 4194.9 | macro_gain_error_g8 | within ±2 % | +0.053 % | +0.709 % | -0.935 % |
+
+sense_error, the sense midpoint against the outputs' mean with no mismatch, is zero by the
+symmetry of the network and is signed off too; the mismatch row is the one that tests the
+drawing. The IP's area is its bounding box; the leaf cells fill 59 806 um² of it.
+
+![sahla layout](doc/sahla_layout.png)
+
+The strings span the top and the bottom of the IP with their pads facing the middle, where the
+switch, the bias and the core sit in a row; stage2, with cmsense below it and the reservoir above,
+stands in a column at the right. The core sits right of the strings' tap switches and the bias
+under them, so that each tap drops straight down (or up) on metal5 onto the bias's inp or inn
+line, 44.6 and 44.4 um, and runs on in metal4 into the core. The switch, the only cell on vdig,
+sits at the left edge, 43.6 um from the nearest resistor or capacitor, beside the select pins,
+where the gain logic is placed outside the IP. vss runs in metal5 straps along the bottom, left,
+top and right edges with a spine through both strings' pads; vdd runs in a spine between the
+strings over the bias and a strap along the bottom to stage2 and the core.
+
+| cell | drawn as |
+|---|---|
+| sahla_feedback | 67 equal res_high_po_5p73 units of 5.73 x 20.07 um (R1 7, R2a 6, R2b 9, R3 45) in two rows with a dummy unit at both ends of each, every segment spread symmetrically about the rows' common centre; the three tap switches in one column beside the taps, their pfets in an n-well on vdd; the lead capacitors C9 and C3 beside them |
+| sahla_stage2 | the sinks in two rows in common centroid (ABBAABBAABBA over BAABBAABBAAB) and the common-source pfets in one interdigitated row, with end dummies; the nulling resistors side by side on the centre line between the two Miller capacitors; the start-up clamp left of the rows |
+| sahla_cmsense | each 500 kOhm resistor as 29 segments of 17.24 um, the four interdigitated (ABCDDCBA) with a dummy at each end; the four capacitors in one row, C1 C4 C5 C2 |
+| sahla_reservoir | the two series resistors side by side between dummy strips; the 3 pF as two crossed halves side by side |
+| sahla_switch | each driver's inverter between its true and complement devices, mirror images, g and gb rising in metal3 columns of equal length; the pfets' n-well on vdig |
+| sahla_bias | the OTA tail and its replica unit in one row of 25 units of 5 um fingers (AABAA five times), the error tail and its replica likewise (AABAAAABAA), the reference mirror ABCDDCBA, the feed mirror in common centroid; the replica inputs M11 and M12 in an isolated p-well of their own on body; the body divider and R1, R2 as 52 straight segments; C1, C12 and C2 above them |
+
+The strings carry 14 to 32 fF on their tap nodes (tap 14.4, tapa 18.5, tapc 25.9, tapb 31.9 fF)
+against the 5 fF estimates that the schematic had. Inside the core, inn runs 32 um of metal4 to
+its stub against 12 um for inp, since the core's inn stub lies on its far side.
+
+sahla_core is a column, 37.89 x 53.57 um. The OTA pair sits at the bottom and the error pair at
+the top, each two rows of two-finger units in common centroid (ABBAABBA over BAABBAAB) with a
+dummy finger at both ends of every row. The error pair's rows sit in substrate rings on vss; the
+OTA pair's rows sit in p-tap rings on body, an isolated p-well over a deep n-well, ringed by an
+n-well on vdd and a substrate ring on vss. The mirror sits between them, ringed by a p-tap: each
+of M3, M4, M7 (the diode) and M8 (the dummy diode) is two units of five 5.5/0.7 um fingers, every
+unit in an n-well of its own with its n-tap and a poly dummy at each end, in two rows (M7 M4 M3 M8
+over M8 M3 M4 M7). The diode node nd is one drawn net: the error pair's drains, the diode's drains
+and the six wells of M3, M4 and M7. The wells of M8 are on M8's drain. stage1p and stage1n run as
+mirror images in metal4 with a vss line between them.
 
 `make centroids` extracts the built GDS with Magic and prints the centroid of each matched
 device from its fingers' positions (layout/centroids.py):
@@ -413,9 +482,10 @@ device from its fingers' positions (layout/centroids.py):
 
 ![sahla_core layout](doc/sahla_core_layout.png)
 
-The picture is made by `make layout-plot` (layout/plot.py, with KLayout's Python module) from
-the GDS and Magic's extraction: every layer from the n-well to metal4, contacts and vias, poly
-drawn hollow, the device names, a scale bar and a legend.
+Both pictures are made by `make layout-plot` (layout/plot.py, with KLayout's Python module) from
+the GDS, the core's with Magic's extraction for its device names, the IP's with the names of its
+cells: every drawn layer from the deep n-well to metal5, contacts and vias, poly drawn hollow, a
+scale bar and a legend.
 
 ## Planted faults
 
@@ -424,11 +494,12 @@ Each is a patch applied to a copy of the project by signoff, and each must fail 
 | fault | slip | configuration | caught by |
 |---|---|---|---|
 | wells_to_vdd | the mirror wells tied to vdd instead of the diode node, in the schematic and in the drawing | sahla.toml | output_cm: 524 to 648 mV off |
-| clamp_open | the start-up clamp's gates left on vss | sahla.toml | startup: 40 us at ss_cold (sensor at 0.50 V, outputs held) |
+| clamp_open | the start-up clamp's gates left on vss, in the schematic and in the drawing | sahla.toml | startup: 40 us at tt and ss_cold (gain 8, sensor at 0.50 V, outputs held) |
 | dummy_well_on_nw | the dummy diode's wells drawn on the well line of the other mirror wells | sahla_core.toml | lvs: the dummy's wells and drain join nd |
-| miller_cap_tenth | the Miller capacitors entered with W = 4.4 um for 44 um, a tenth of their value | sahla.toml | model_phase_margin: 47.1 degrees at ff_hot |
+| miller_cap_tenth | the Miller capacitors entered with L = 4.4 um for 44 um, a tenth of their value, in the schematic and in the drawing | sahla.toml | model_phase_margin: 35.8 to 46.2 degrees |
 | pulse_filter_dropped | the gain pin's third synchroniser stage taken without the agreement of the second | sahla.toml | logic_bench: 74185 failures |
-| replica_body_on_substrate | the OTA replica inputs' body left on vss instead of the pair's body | sahla.toml | cm_loop_gain_offset_plus_low: +2.5 at ss_cold |
+| replica_body_on_substrate | the OTA replica inputs' body left on vss instead of the pair's body: in the drawing their deep n-well left out and their ring not joined to body | sahla.toml | cm_loop_gain_offset_plus_low: +2.5 at ss_cold |
+| string_unit_narrow | the first unit of R1 drawn 2.85 um wide instead of 5.73 um | sahla_feedback.toml | strings_ratio_g8: -12.09 % |
 
 ## Use
 
@@ -439,15 +510,15 @@ make sim
 make check
 ```
 
-`make sim` builds the netlists, the logic for d_cosim, the drawn core and the Python environment,
+`make sim` builds the netlists, the logic for d_cosim, the layout and the Python environment,
 then runs the whole-circuit function bench at tt and prints its figures (20 to 31 s on a clean
 clone). `make check`, which `.ci/run` calls, builds everything, runs pytest and then the whole
 sign-off, which ends in SIGNOFF PASS.
 
 ```
-make               # netlists, the logic's lint and benches, the d_cosim build, the drawn core and the model
-make layout        # the drawn sahla_core into build/layout/sahla_core.gds (Magic)
-make layout-plot   # doc/sahla_core_layout.png from that GDS (KLayout)
+make               # netlists, the logic's lint and benches, the d_cosim build, the layout and the model
+make layout        # every leaf cell and the IP into build/layout (GDS, and the IP's LEF; Magic)
+make layout-plot   # doc/sahla_core_layout.png and doc/sahla_layout.png from the GDS (KLayout)
 make centroids     # the centroids of the matched devices, from Magic's extraction of that GDS
 make logic         # lint of sahla_gainctl (Verilator, Yosys) and its Icarus benches
 make cosim         # the logic compiled for ngspice's d_cosim
@@ -492,19 +563,19 @@ python3-numpy, python3-pytest and python3-matplotlib with apt, so on Debian's py
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells, one block a file: sahla_core, sahla_stage2, sahla_bias, sahla_cmsense, sahla_reservoir, sahla_feedback, sahla_switch |
+| xschem/ | leaf cells, one block a file: sahla_core, sahla_stage2, sahla_bias, sahla_cmsense, sahla_reservoir, sahla_feedback, sahla_switch; the symbol of the IP, sahla.sym |
 | spice/ | sahla_amp (the blocks with each probe pair brought out) and sahla (the product, which joins the pairs) |
 | benches/ | ngspice decks, one per bench (gainchange_common.sp is the part that the three gain-change decks share), the ADC load (adc_load.spice), the model's block decks (benches/model/) and the logic's Icarus benches |
 | measure/ | measurement code used as the benches' post scripts |
-| layout/ | the Magic script of sahla_core, its make rules and the plot script |
+| layout/ | one Magic script a leaf cell and one for the IP (sahla.tcl), their make rules, the plot script and the centroid script of the core |
 | rtl/ | sahla_gainctl in SystemVerilog and its make rules |
 | flow/ | the OpenROAD flow of sahla_gainctl: configuration, constraints, hooks, the script and its report |
 | model/ | the Verilog-A model of the OTA, the model bench, the sweeps and their make rules |
 | datasheet/ | the generator of the datasheet's table and curves |
 | tests/ | pytest tests of the measurement, fitting and datasheet code; tests/faults holds the planted faults |
-| signoff/ | the configurations (sahla.toml for every locked row, sahla_core.toml for the drawn core), the locked limits and the pending list |
+| signoff/ | the configurations (sahla.toml for every locked row, one for each drawn leaf cell, sahla_macro.toml for the assembled IP), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings and the script that writes doc/crossings.rst |
-| doc/ | the datasheet with its table and curves, design notes, the design review, the crossings table and the layout picture |
+| doc/ | the datasheet with its table and curves, design notes, the design review, the crossings table and the layout pictures |
 
 `tests/cases/rlc_step.txt` and `tests/cases/divider_noise.txt` are written by ngspice from
 `tests/cases/ngspice_cases.sp` (`make cases`).
