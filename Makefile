@@ -45,10 +45,18 @@ sim: netlist cosim layout python
 test: python
 	python3 -m pytest -q tests
 
+# the drawn cells' and the IP's configurations run beside the long whole-circuit sign-off, one
+# after another, and their output follows it; make fails if any of them does
+CELL_CONFIGS := $(filter-out signoff/sahla.toml %.limits.toml,$(CONFIGS))
+
 signoff: netlist python
-	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/signoff
+	@( status=0; for config in $(CELL_CONFIGS); do signoff run $$config || status=1; done; exit $$status ) \
+		>build/signoff/cells.log 2>&1 & cells=$$!; \
+	signoff run signoff/sahla.toml; whole=$$?; \
+	wait $$cells; drawn=$$?; \
+	cat build/signoff/cells.log; \
+	test $$whole -eq 0 -a $$drawn -eq 0
 
 check: all test signoff
 

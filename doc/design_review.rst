@@ -15,10 +15,14 @@ range) and by reading the schematics' comments (cases 28 to 34), and the planted
 again on the result (case 35). The table keeps each fault that was shown, the fix in the design,
 and the run that covers it. Every figure in the fix and covered-by columns of cases 1 to 27
 comes from ``signoff run signoff/sahla.toml`` of the design before the OTA pair's body bias (as
-at commit 2f59a0e), and of cases 28 to 35 from the same run of the design as it now stands, with
-the drawn sahla_core extracted and the other cells from their schematics, or from ``signoff run
-signoff/sahla_core.toml`` where the row is the core's; the README's results give the present
-figures of every row. Failing cases of 13 to 16 come from ``signoff sim`` runs at tt on the same
+at commit 2f59a0e), and of cases 28 to 35 from the same run with the drawn sahla_core extracted
+and the other cells from their schematics (as at commit 1082944), or from ``signoff run
+signoff/sahla_core.toml`` where the row is the core's. The drawing of every other cell and of the
+IP was reviewed by running the sign-off and its planted faults on the extracted cells, and by
+reading the assembled layout's wiring (cases 36 to 39); their figures come from ``signoff run
+signoff/sahla.toml`` with every leaf cell extracted, from its faults check, and from ``signoff
+sim`` runs of a copy with a fault applied. The README's results give the present figures of
+every row. Failing cases of 13 to 16 come from ``signoff sim`` runs at tt on the same
 netlists, of the benches as they then were and of variants of them (another sensor level, a
 mutated copy of the logic); those of 17 to 23 from the design as it was reviewed. Those of case
 27 come from the make runs that it names, those of cases 28 to 34 from ``signoff sim`` runs of
@@ -398,3 +402,42 @@ with the fault applied. Where a fix column names a run of a bench copy, the figu
      - The start-up bench runs that case as well (g2_held_low); the clamp is unchanged.
      - Row startup (20 us or less, every corner), which takes the slowest of the five runs:
        1.41, 1.67 and 1.11 us at tt, ss_cold and ff_hot; fault clamp_open fails it.
+   * - 36
+     - Three planted faults (clamp_open, miller_cap_tenth, replica_body_on_substrate) changed only
+       the schematic. Once every cell is simulated from its extraction, the sign-off would have
+       run none of them: the first whole run with every cell drawn caught two of the five faults.
+     - moderate
+     - Each patch changes the cell's layout script with its schematic, so that the faulty cell
+       still matches its schematic and its extraction carries the fault.
+     - Faults check of signoff/sahla.toml: miller_cap_tenth fails model_phase_margin (35.8 to
+       46.2 degrees), replica_body_on_substrate fails cm_loop_gain_offset_plus_low (+2.5 at
+       ss_cold), clamp_open fails startup (case 37).
+   * - 37
+     - With every cell extracted, clamp_open (the start-up clamp's gates on vss) no longer failed
+       row startup: without the clamp the run g2_held_low settled in 4.17 us at ss_cold. With
+       gain 8, the sensor at 0.50 V and the OTA outputs held, the clamp-open circuit stays with
+       its output common mode at 0.72 V at ss_cold and 0.62 V at tt after 50 us, while the design
+       settles in 1.94 and 1.65 us.
+     - moderate
+     - The start-up bench runs that case as a sixth run (g8_held_low); the clamp is unchanged.
+     - Row startup (20 us or less, every corner): 1.65, 1.95 and 1.33 us at tt, ss_cold and
+       ff_hot; with clamp_open applied it reads 40 us at tt and ss_cold.
+   * - 38
+     - The replica-offset bench named the replica inputs by their schematic instances (xm11,
+       xm12). In the extraction each is two fingers with Magic's names, and ngspice stopped on the
+       unknown device, so the four offset rows gave no value (a failed check, not a pass).
+     - minor
+     - measure.replica names the fingers from the simulated netlist (nfets with their gates on
+       inp or inn between tailgate and replica), and the bench adds the offset to each finger's
+       own delvto; tests/test_replica.py tests it on both netlists.
+     - Rows cm_loop_gain_offset_plus_low, _minus_low, _plus_high, _minus_high (10 or more):
+       +93.6, +52.7, +1603, +1268 at ss_cold.
+   * - 39
+     - In the assembled IP, inn runs 32 um of metal4 inside the core to its stub against 12 um for
+       inp, and crosses the stage1p and tail metal3 on the way, since the core's inn stub lies on
+       its far side. The OTA inputs' wiring is unequal, and stage1p couples to inn.
+     - minor
+     - None yet: matching the two needs a metal4 pad for inn on the core's right edge. The
+       locked rows simulate the leaf cells' extractions without the IP's wiring between them.
+     - Row macro_gain_error_g8 of signoff/sahla_macro.toml, on the extraction of the whole IP:
+       +0.053, +0.709 and -0.935 % at tt, ss_cold and ff_hot.

@@ -13,7 +13,7 @@ layout: $(DRAWN:%=build/layout/%.gds) $(ASSEMBLED:%=build/layout/%.gds)
 signoff: layout
 
 # magic exits 0 after a script error, so each script exits 1 itself and the gds is checked here
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1 \

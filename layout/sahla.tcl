@@ -1,11 +1,4 @@
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source [file join [file dirname [info script]] primitives.tcl]
 
 # wires on their centre lines; a path turns at each listed point, and each segment runs past
 # its ends by half its width

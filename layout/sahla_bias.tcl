@@ -1,11 +1,9 @@
+source [file join [file dirname [info script]] primitives.tcl]
+
 # drawn about the centre line of the nmos rows; ox and oy put the cell's lower-left corner on
 # the origin
 set ox 38.8
 set oy 5.0
-
-proc um {value} {
-    return [format %.3fum $value]
-}
 
 proc area {x1 y1 x2 y2} {
     box values [um [expr {$x1 + $::ox}]] [um [expr {$y1 + $::oy}]] \
@@ -15,16 +13,6 @@ proc area {x1 y1 x2 y2} {
 proc rect {layer x1 y1 x2 y2} {
     area $x1 $y1 $x2 $y2
     paint $layer
-}
-
-# via1 on metal1 that overlaps it by 0.03 along one axis, as via.5a asks of narrow metal1
-proc via1 {axis x1 y1 x2 y2} {
-    if {$axis eq "x"} {
-        rect m1 [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] $y2
-    } else {
-        rect m1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
-    }
-    rect via1 $x1 $y1 $x2 $y2
 }
 
 # via1 on a metal1 line of either direction, with its metal2 pad
@@ -58,33 +46,11 @@ proc hline {layer x1 x2 y {width 0.4}} {
     rect $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2}] [expr {max($x1, $x2)}] [expr {$y + $width / 2}]
 }
 
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [um [expr {$x + $::ox}]] [um [expr {$y + $::oy}]]
-}
-
 proc pin {name x1 y1 x2 y2 index} {
     area $x1 $y1 $x2 $y2
     paint m4
     label $name c m4
     port make $index
-}
-
-proc metal_ring {x1 y1 x2 y2} {
-    metal_line $x1 $y1 $x2 $y1
-    metal_line $x1 $y2 $x2 $y2
-    metal_line $x1 $y1 $x1 $y2
-    metal_line $x2 $y1 $x2 $y2
-}
-
-# metal1 and its contacts along one side of a tap ring
-proc metal_line {x1 y1 x2 y2} {
-    rect m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-    if {$y1 == $y2} {
-        rect mcon [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
-    } else {
-        rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
-    }
 }
 
 # n-tap ring drawn on its centre lines by the kit's own ring procedure, with metal1 over it

@@ -1,55 +1,10 @@
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# via1 on metal1 that overlaps it by 0.03 along one axis, as via.5a asks of narrow metal1
-proc via1 {axis x1 y1 x2 y2} {
-    if {$axis eq "x"} {
-        rect m1 [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] $y2
-    } else {
-        rect m1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
-    }
-    rect via1 $x1 $y1 $x2 $y2
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
-}
+source [file join [file dirname [info script]] primitives.tcl]
 
 # n-tap ring drawn on its centre lines by the kit's own ring procedure, with metal1 over it
 proc well_ring {x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     sky130::guard_ring_draw nsc nsd
     metal_ring $x1 $y1 $x2 $y2
-}
-
-proc metal_ring {x1 y1 x2 y2} {
-    metal_line $x1 $y1 $x2 $y1
-    metal_line $x1 $y2 $x2 $y2
-    metal_line $x1 $y1 $x1 $y2
-    metal_line $x2 $y1 $x2 $y2
-}
-
-# metal1 and its contacts along one side of a tap ring
-proc metal_line {x1 y1 x2 y2} {
-    rect m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-    if {$y1 == $y2} {
-        rect mcon [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
-    } else {
-        rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
-    }
 }
 
 proc metal3_column {x width y1 y2} {

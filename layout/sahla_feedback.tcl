@@ -1,39 +1,4 @@
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
-}
-
-# metal1 and its contacts along one side of a tap ring
-proc metal_line {x1 y1 x2 y2} {
-    rect m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-    if {$y1 == $y2} {
-        rect mcon [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
-    } else {
-        rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
-    }
-}
-
-proc metal_ring {x1 y1 x2 y2} {
-    metal_line $x1 $y1 $x2 $y1
-    metal_line $x1 $y2 $x2 $y2
-    metal_line $x1 $y1 $x1 $y2
-    metal_line $x2 $y1 $x2 $y2
-}
+source [file join [file dirname [info script]] primitives.tcl]
 
 # tap stripe on a centre line, drawn as one side of the kit's ring, with metal1 over it
 proc tap_line {ctype dtype x1 y1 x2 y2} {

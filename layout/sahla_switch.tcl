@@ -1,21 +1,4 @@
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# via1 on metal1 that overlaps it by 0.03 along one axis, as via.5a asks of narrow metal1
-proc via1 {axis x1 y1 x2 y2} {
-    if {$axis eq "x"} {
-        rect m1 [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] $y2
-    } else {
-        rect m1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
-    }
-    rect via1 $x1 $y1 $x2 $y2
-}
+source [file join [file dirname [info script]] primitives.tcl]
 
 proc via1_at {x y} {
     via1 y [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]

@@ -409,7 +409,9 @@ folder).
 ## Layout
 
 Every leaf cell is drawn by a short Magic Tcl script of its own (layout/CELL.tcl) that places
-the kit's devices and wires them by hand, and layout/sahla.tcl places the seven cells, the string
+the kit's devices and wires them by hand, with the few drawing primitives that the scripts share
+(a rectangle, a via1, a tap line and ring, a placement and a pin) in layout/primitives.tcl, and
+layout/sahla.tcl places the seven cells, the string
 twice, into the IP, sahla, and wires them on metal4 and metal5. `make layout` builds every GDS
 into build/layout, and the LEF of the IP, build/layout/sahla.lef, which Magic writes with every
 metal but the pins as obstruction. Each leaf cell has a configuration of kind analog
@@ -567,7 +569,7 @@ python3-numpy, python3-pytest and python3-matplotlib with apt, so on Debian's py
 | spice/ | sahla_amp (the blocks with each probe pair brought out) and sahla (the product, which joins the pairs) |
 | benches/ | ngspice decks, one per bench (gainchange_common.sp is the part that the three gain-change decks share), the ADC load (adc_load.spice), the model's block decks (benches/model/) and the logic's Icarus benches |
 | measure/ | measurement code used as the benches' post scripts |
-| layout/ | one Magic script a leaf cell and one for the IP (sahla.tcl), their make rules, the plot script and the centroid script of the core |
+| layout/ | one Magic script a leaf cell and one for the IP (sahla.tcl), the primitives they share, their make rules, the plot script and the centroid script of the core |
 | rtl/ | sahla_gainctl in SystemVerilog and its make rules |
 | flow/ | the OpenROAD flow of sahla_gainctl: configuration, constraints, hooks, the script and its report |
 | model/ | the Verilog-A model of the OTA, the model bench, the sweeps and their make rules |
