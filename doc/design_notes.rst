@@ -377,6 +377,16 @@ passives against the ideal sensor leg and by the loop gain, and centring cannot 
 sensor of 1.2 kOhm instead of 1 kOhm moves gain 8 by a further -1.0 %, gain 4 by -0.56 % and
 gain 2 by -0.33 % (by hand from the ratios).
 
+With every cell drawn, the string is 67 equal units of 1209.6 Ohm (81.04 kOhm against 89.36 kOhm
+before; drawing the other cells, below), which holds the drawn ratios within 0.08 % but loads
+the OTA more. ``signoff run crossings/sahla.toml --only spec`` then reads, over every corner,
+crossing and both ends of the sensor's common-mode range, gain 8 from -1.45 % (ss_passives_low,
+sensor at 0.75 V) to +0.91 % (ff_passives_high, 0.50 V), gain 4 from -0.84 to +0.47 % and gain 2
+from -0.54 to +0.24 %; 3 sigma of mismatch at tt is -0.13 to +0.22 %, ±0.12 % and -0.15 to
++0.08 %. The spread has moved about 0.25 % down at gain 8 and is no longer centred; gains 4 and 2
+still meet the ±1 % goal with their mismatch, gain 8 does not. Re-centring it would take other
+unit counts, and no set of whole counts near the old total holds all three ratios (below).
+
 Planted Miller fault no longer caught
 -------------------------------------
 

@@ -305,20 +305,22 @@ of the whole amplifier also move because every extracted device is split into it
 with a mismatch draw of its own, so the 20 samples fall differently.
 
 The same rows at four crossings beyond the corners (slow and cold at high supply, fast and hot
-at low supply, and passives against transistors both ways) are in doc/crossings.rst, made by
-`make crossings`. Every row is met there but three, so the run ends in SIGNOFF FAIL; each case
-stands in signoff/pending. At ss_cold_high the model's THD at 100 kHz reads 2.50 dB below the
-transistors' (-87.8 against -85.3 dB, row model_thd_100k, limit ±2 dB). At ss_passives_low the
-model's 1 % settling of a vcm step reads 26.4 % below the transistors' (0.182 against 0.248 us,
-row model_cm_settling, limit ±25 %). At ff_passives_high, with the sensor at 0.75 V and the OTA
-replica inputs offset by +5 mV, the signed common-mode loop gain reads -58335 (row
+at low supply, and passives against transistors both ways) are in doc/crossings.rst, from
+`signoff run crossings/sahla.toml --only spec` with every cell extracted (`make crossings` runs
+it whole, with the planted faults; that was not rerun since the other cells were drawn). Every
+row is met there but two, so the run ends in SIGNOFF FAIL; each case stands in signoff/pending. At
+ss_cold_high the model's THD at 100 kHz reads 2.59 dB below the transistors' (row
+model_thd_100k, limit ±2 dB). At ff_passives_high, with the sensor at 0.75 V and the OTA replica
+inputs offset by +5 mV, the signed common-mode loop gain reads -74859 (row
 cm_loop_gain_offset_plus_high): the offset lies at the point of exact cancellation there (design
-notes, common-mode loop sign against a replica offset). Its fault check fails too: under the
-planted fault miller_cap_tenth the model bench stops at ss_passives_low, where its distortion fit
-finds no cubic terms that give the transistors' magnitudes, and signoff counts a stopped bench as
-no catch (also in signoff/pending). The gain-8 bandwidth there is 497 kHz at least
-(ff_passives_high) and the sampled noise 27.6 uV at most (ff_hot_low). The least signed
-common-mode loop gain at 10 Hz there is +69.7, at ss_passives_low with the sensor at 0.50 V.
+notes, common-mode loop sign against a replica offset). The model's settling of a vcm step, 26.4 %
+off at ss_passives_low before, now reads 3.7 % there. In the last whole run, before the other
+cells were drawn, the faults check failed too: under the planted fault miller_cap_tenth the
+model bench stopped at ss_passives_low, where its distortion fit found no cubic terms that give
+the transistors' magnitudes, and signoff counts a stopped bench as no catch (also in
+signoff/pending). The gain-8 bandwidth at the crossings is 502 kHz at least (ff_passives_high)
+and the sampled noise 26.9 uV at most (ff_hot_low). The least signed common-mode loop gain at
+10 Hz there is +68.2, at ss_passives_low with the sensor at 0.50 V.
 
 The noise figure is from `.noise` with the ADC switch held closed; ngspice has no periodic noise
 analysis, so the noise of the clocked circuit is an estimate from it.
@@ -336,8 +338,9 @@ real sahla_feedback, sahla_switch and sahla_reservoir cells, and every bench add
 its closed loop is set by the kit's resistors and capacitors exactly as the transistors' is.
 
 The transistors' open-loop third harmonic falls above the dominant pole: at 0.2 V per side it
-reads -51.2 dB at 4 kHz, -62.5 dB at 20 kHz and -71.6 dB at 100 kHz at tt (extracted core, a
-design run of benches/model/ota_tran.sp at more tones, not kept). Inside the Miller integrator the
+reads -51.2 dB at 4 kHz, -62.5 dB at 20 kHz and -71.6 dB at 100 kHz at tt (the extracted core
+with the other cells from their schematics, a design run of benches/model/ota_tran.sp at more
+tones, not kept). Inside the Miller integrator the
 output stage's nonlinearity is divided by a local loop gain that rises above that pole. The
 model's cubic term in the leak of its dominant pole does the same, and its cubic term at the
 output sets what is left at high frequency.
@@ -368,32 +371,31 @@ copy that the bench writes into its own folder, so a run by hand gives the same 
 under signoff.
 
 The figures below come from the model bench of `signoff run signoff/sahla.toml` at each corner:
-the transistors are the extracted core with the other cells from their schematics, against the model
-fitted to them.
+the transistors are every cell's extraction, against the model fitted to them.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| bandwidth at gain 8, transistors / model | 633.8 / 637.3 kHz | 534.4 / 537.2 kHz | 742.3 / 746.5 kHz |
-| bandwidth at gain 4, transistors / model | 815.1 / 819.4 kHz | 665.8 / 668.9 kHz | 1002.2 / 1007.2 kHz |
-| bandwidth at gain 2, transistors / model | 937.1 / 941.8 kHz | 747.7 / 750.7 kHz | 1199.1 / 1205.4 kHz |
-| input-referred noise at gain 8, transistors / model | 10.52 / 10.53 uV | 10.25 / 10.27 uV | 11.13 / 11.13 uV |
-| phase margin at gain 2, transistors / model | 79.2 / 78.7 | 82.7 / 82.4 | 75.6 / 75.3 |
-| OTA open-loop HD3 at 20 kHz, transistors / model | -62.32 / -62.32 dB | -59.89 / -59.89 dB | -62.77 / -62.77 dB |
-| its phase, transistors / model | 124.7 / 123.3 | 123.0 / 121.4 | 125.8 / 124.6 |
-| OTA open-loop HD3 at 100 kHz, transistors / model | -71.47 / -71.48 dB | -68.85 / -68.86 dB | -71.83 / -71.83 dB |
-| its phase, transistors / model | 173.2 / 154.5 | 164.3 / 151.2 | 177.2 / 156.2 |
-| slew rate at the OTA outputs, gain 2, transistors / model | 3.73 / 3.72 V/us | 3.33 / 3.33 V/us | 4.10 / 4.10 V/us |
-| 0.1 % settling, gain 2, 0.8 V step, transistors / model | 1.188 / 1.188 us | 1.506 / 1.503 us | 0.904 / 0.909 us |
-| row model_settling (within ±10 %) | +0.03 % | -0.17 % | +0.55 % |
-| THD at gain 8, 100 kHz, 0.8 Vpp, transistors / model | -78.68 / -79.30 dB | -57.53 / -57.31 dB | -81.19 / -81.89 dB |
-| row model_thd_100k (within ±2 dB) | -0.61 dB | +0.23 dB | -0.70 dB |
-| 1 % settling of a 20 mV vcm step, transistors / model | 0.233 / 0.233 us | 0.297 / 0.299 us | 0.303 / 0.312 us |
-| row model_cm_settling (within ±25 %) | +1.3 % | +1.0 % | +3.3 % |
-| dynamic range on the model | 70.5 dB | 70.7 dB | 70.1 dB |
+| bandwidth at gain 8, transistors / model | 635.2 / 638.4 kHz | 539.1 / 542.4 kHz | 737.0 / 740.6 kHz |
+| bandwidth at gain 4, transistors / model | 826.6 / 830.8 kHz | 677.8 / 681.6 kHz | 1009.6 / 1014.2 kHz |
+| bandwidth at gain 2, transistors / model | 949.0 / 953.9 kHz | 756.9 / 760.6 kHz | 1214.9 / 1221.1 kHz |
+| input-referred noise at gain 8, transistors / model | 10.35 / 10.36 uV | 10.08 / 10.10 uV | 10.96 / 10.96 uV |
+| phase margin at gain 2, transistors / model | 70.7 / 70.4 | 72.7 / 72.4 | 69.0 / 68.7 |
+| OTA open-loop HD3 at 20 kHz, transistors / model | -62.44 / -62.44 dB | -60.09 / -60.10 dB | -62.76 / -62.77 dB |
+| its phase, transistors / model | 126.0 / 125.2 | 124.1 / 122.8 | 127.2 / 126.6 |
+| OTA open-loop HD3 at 100 kHz, transistors / model | -71.42 / -71.40 dB | -69.01 / -69.01 dB | -71.55 / -71.52 dB |
+| its phase, transistors / model | 176.7 / 156.4 | 167.0 / 152.4 | 180.9 / 158.5 |
+| slew rate at the OTA outputs, gain 2, transistors / model | 3.59 / 3.59 V/us | 3.24 / 3.24 V/us | 3.92 / 3.92 V/us |
+| 0.1 % settling, gain 2, 0.8 V step, transistors / model | 1.227 / 1.231 us | 1.547 / 1.548 us | 0.940 / 0.950 us |
+| row model_settling (within ±10 %) | +0.33 % | +0.06 % | +1.03 % |
+| THD at gain 8, 100 kHz, 0.8 Vpp, transistors / model | -78.24 / -78.94 dB | -57.43 / -57.26 dB | -80.28 / -81.09 dB |
+| row model_thd_100k (within ±2 dB) | -0.70 dB | +0.17 dB | -0.81 dB |
+| 1 % settling of a 20 mV vcm step, transistors / model | 0.242 / 0.245 us | 0.306 / 0.313 us | 0.332 / 0.337 us |
+| row model_cm_settling (within ±25 %) | +2.2 % | +2.7 % | +2.1 % |
+| dynamic range on the model | 70.7 dB | 70.8 dB | 70.3 dB |
 
 Two cubic terms meet the magnitude of the open-loop third harmonic at both tones but not its
-phase, which at 100 kHz lies 13 to 21 degrees from the transistors'; closed, the THD at 100 kHz
-differs by 0.70 dB at most. The 0.1 % settling of the step is mostly the reservoir's: 20 kOhm a
+phase, which at 100 kHz lies 15 to 23 degrees from the transistors'; closed, the THD at 100 kHz
+differs by 0.81 dB at most. The 0.1 % settling of the step is mostly the reservoir's: 20 kOhm a
 side into 3 pF across the outputs and the 2 pF of each ADC side. The recovery from an overload is
 not compared.
 
@@ -408,18 +410,18 @@ folder).
 
 ## Layout
 
-Every leaf cell is drawn by a short Magic Tcl script of its own (layout/CELL.tcl) that places
-the kit's devices and wires them by hand, with the few drawing primitives that the scripts share
-(a rectangle, a via1, a tap line and ring, a placement and a pin) in layout/primitives.tcl, and
-layout/sahla.tcl places the seven cells, the string
-twice, into the IP, sahla, and wires them on metal4 and metal5. `make layout` builds every GDS
-into build/layout, and the LEF of the IP, build/layout/sahla.lef, which Magic writes with every
-metal but the pins as obstruction. Each leaf cell has a configuration of kind analog
-(signoff/CELL.toml) that checks its DRC in KLayout and Magic, its LVS against its schematic and
-its extraction, and runs a row on the cell alone at tt, ss_cold and ff_hot. signoff/sahla_macro.toml
-does the same for the assembled IP against the whole schematic (build/netlist/sahla_macro.spice,
-which `make netlist` joins from spice/ and the leaf netlists), checks its LEF, and runs the gain
-at 1 kHz on its extraction. Figures from the last `signoff run` of each configuration:
+Every leaf cell is drawn by a short Magic Tcl script of its own (layout/CELL.tcl) that places the
+kit's devices and wires them by hand, with the few drawing primitives that the scripts share (a
+rectangle, a via1, a tap line and ring, a placement and a pin) in layout/primitives.tcl, and
+layout/sahla.tcl places the seven cells, the string twice, into the IP, sahla, and wires them on
+metal4 and metal5. `make layout` builds every GDS into build/layout, and the LEF of the IP,
+build/layout/sahla.lef, which Magic writes with every metal but the pins as obstruction. Each leaf
+cell has a configuration of kind analog (signoff/CELL.toml) that checks its DRC in KLayout and
+Magic, its LVS against its schematic and its extraction, and runs a row on the cell alone at tt,
+ss_cold and ff_hot. signoff/sahla_macro.toml does the same for the assembled IP against the whole
+schematic (build/netlist/sahla_macro.spice, which `make netlist` joins from spice/ and the leaf
+netlists), checks its LEF, and runs the gain at 1 kHz on its extraction. Figures from the last
+`signoff run` of each configuration:
 
 | cell | size (um) | area (um²) | wiring (fF) | row on the cell alone | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
