@@ -46,12 +46,12 @@ offset). The sensor's common mode may range from 0.50 to 0.75 V.
 ```
 
 Each string runs from the sensor through R1 to tap A (gain 8), R2a to tap C (gain 4), R2b to tap
-B (gain 2) and R3 to the opposite OTA output. With Ra = 10 kOhm, the sensor's 500 Ohm leg and R1
-together, the segments are Ra, 0.8 Ra, 1.2 Ra and 6 Ra, and the gain at a tap is the resistance
-beyond it over the resistance before it: 8, 4 and 2. The drawn ratios are set 1.17 %, 0.69 % and
-0.46 % above these (R1, R2a and R2b slightly shorter), so that they cancel the typical error of
-the finite loop gain and the gain errors lie centred on zero over the corners and crossings
-(design notes, gain-error budget).
+B (gain 2) and R3 to the opposite OTA output. It is 67 equal res_high_po_5p73 units of 1209.6
+Ohm at tt (R1 7, R2a 6, R2b 9, R3 45), so each ratio is set by unit counts. With the sensor's
+500 Ohm leg counted before tap A (0.413 of a unit), the gain at a tap is the resistance beyond it
+over the resistance before it: 60/7.413 = 8.094, 54/13.413 = 4.026 and 45/22.413 = 2.008, that is
+1.17 %, 0.65 % and 0.39 % above 8, 4 and 2, which cancels the typical error of the finite loop
+gain (design notes, gain-error budget).
 
 The datasheet is doc/datasheet.rst.
 
@@ -401,7 +401,7 @@ not compared.
 
 `make model-sweeps` runs THD against output amplitude (0.1 to 1.0 Vpp), frequency (1 to 100 kHz)
 and gain on the model at tt and ss_cold into build/model/thd_sweep_tt.csv and
-build/model/thd_sweep_ss_cold.csv, about 16 minutes a corner, outside CI. The datasheet plots gain
+build/model/thd_sweep_ss_cold.csv, outside CI; closed by the extracted cells, a corner ran past 30 minutes beside other jobs. The datasheet plots gain
 2 and 8 at 20 kHz and gain 8 at 100 kHz at both corners; `make datasheet` runs the same sweep into
 build/datasheet. Its last run, on the present design, read at gain 8 and 0.8 Vpp -85.6 dB at
 20 kHz and -79.3 dB at 100 kHz at tt, and -70.1 and -57.3 dB at ss_cold
