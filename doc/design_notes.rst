@@ -545,7 +545,10 @@ these failures:
 - Three planted faults (clamp_open, miller_cap_tenth, replica_body_on_substrate) changed only the
   schematic, which the sign-off no longer simulates for a drawn cell. Each patch now changes the
   layout script with the schematic, so that the faulty cell still matches its schematic and the
-  extraction carries the fault.
+  extraction carries the fault. miller_cap_tenth and replica_body_on_substrate are caught again;
+  clamp_open is not, since the drawn amplifier starts in every run of the start-up bench without
+  the clamp (4.17 us at most, at ss_cold). The clamp stays, the bench gained a run with gain 8
+  held at 0.50 V, which does not catch the fault either, and the fault stands in signoff/pending.
 - sahla (the assembled IP): the 1.2 um via4 landings on the bias's 0.4 um input lines left a
   0.245 um notch against the bias's 2 um edge pads (met4.2 in both decks). Each landing now spans
   the pad's full height and runs into it.

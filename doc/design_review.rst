@@ -411,17 +411,21 @@ with the fault applied. Where a fix column names a run of a bench copy, the figu
        still matches its schematic and its extraction carries the fault.
      - Faults check of signoff/sahla.toml: miller_cap_tenth fails model_phase_margin (35.8 to
        46.2 degrees), replica_body_on_substrate fails cm_loop_gain_offset_plus_low (+2.5 at
-       ss_cold), clamp_open fails startup (case 37).
+       ss_cold); clamp_open is not caught (case 37).
    * - 37
-     - With every cell extracted, clamp_open (the start-up clamp's gates on vss) no longer failed
-       row startup: without the clamp the run g2_held_low settled in 4.17 us at ss_cold. With
-       gain 8, the sensor at 0.50 V and the OTA outputs held, the clamp-open circuit stays with
-       its output common mode at 0.72 V at ss_cold and 0.62 V at tt after 50 us, while the design
-       settles in 1.94 and 1.65 us.
+     - With every cell extracted, clamp_open (the start-up clamp's gates on vss) no longer fails
+       row startup: without the clamp every run of the start-up bench settles, the slowest
+       (g2_held_low) in 4.17 us at ss_cold against 1.95 us with it. Gain 2 and gain 8 from rest
+       with the sensor at 0.50 V and gain 2 held at 0.75 V settle too. A first run of a copy
+       seemed to show gain 8, held, at 0.50 V latched without the clamp; that copy carried the
+       replica-body fault as well, and the case settles with clamp_open alone.
      - moderate
-     - The start-up bench runs that case as a sixth run (g8_held_low); the clamp is unchanged.
+     - None in the design: the clamp stays. The start-up bench runs gain 8 held at 0.50 V as a
+       sixth run (g8_held_low), a case of its own at the low end of the sensor's range. The fault
+       stands in signoff/pending (sahla:faults:clamp_open) until a start-up case is found that
+       the drawn design needs the clamp for.
      - Row startup (20 us or less, every corner): 1.65, 1.95 and 1.33 us at tt, ss_cold and
-       ff_hot; with clamp_open applied it reads 40 us at tt and ss_cold.
+       ff_hot; with clamp_open applied 1.66, 4.17 and 1.34 us (faults check of ``.ci/run``).
    * - 38
      - The replica-offset bench named the replica inputs by their schematic instances (xm11,
        xm12). In the extraction each is two fingers with Magic's names, and ngspice stopped on the

@@ -163,11 +163,13 @@ as "extracted". In the function and gain-change benches the bench's own standard
 of the selects, which stand for the gain logic outside the IP, are simulated from the kit's SPICE
 netlist, and signoff marks those rows as on the schematic; the IP's cells there are extracted
 too. Mismatch rows take 20 seeded samples at tt and give the worst end of mean ± 3 sigma. Rows
-from tap_switch_resistance_low down are the project's own. The run ends in SIGNOFF PASS. The
+from tap_switch_resistance_low down are the project's own. Every row passes. The
 pending list (signoff/pending) holds, under keys of the project's own, the parts not built yet
 (the chopped input stage, and the replica inputs drawn beside the OTA pair), one goal that is not
 met: every gain within ±1 % at every corner, crossing and 3 sigma, which gain 8 misses (design
-notes, gain-error budget), and the misses of `make crossings` beyond the sign-off corners (below).
+notes, gain-error budget), the misses of `make crossings` beyond the sign-off corners (below),
+and one planted fault that is no longer caught (clamp_open, under its signoff key, so the run ends
+in SIGNOFF OPEN).
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -498,7 +500,7 @@ Each is a patch applied to a copy of the project by signoff, and each must fail 
 | fault | slip | configuration | caught by |
 |---|---|---|---|
 | wells_to_vdd | the mirror wells tied to vdd instead of the diode node, in the schematic and in the drawing | sahla.toml | output_cm: 524 to 648 mV off |
-| clamp_open | the start-up clamp's gates left on vss, in the schematic and in the drawing | sahla.toml | startup: 40 us at tt and ss_cold (gain 8, sensor at 0.50 V, outputs held) |
+| clamp_open | the start-up clamp's gates left on vss, in the schematic and in the drawing | sahla.toml | not caught since every cell is drawn: every start-up run settles without the clamp (4.17 us at most); it stands in signoff/pending |
 | dummy_well_on_nw | the dummy diode's wells drawn on the well line of the other mirror wells | sahla_core.toml | lvs: the dummy's wells and drain join nd |
 | miller_cap_tenth | the Miller capacitors entered with L = 4.4 um for 44 um, a tenth of their value, in the schematic and in the drawing | sahla.toml | model_phase_margin: 35.8 to 46.2 degrees |
 | pulse_filter_dropped | the gain pin's third synchroniser stage taken without the agreement of the second | sahla.toml | logic_bench: 74185 failures |
