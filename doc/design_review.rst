@@ -423,7 +423,11 @@ with the fault applied. Where a fix column names a run of a bench copy, the figu
      - None in the design: the clamp stays. The start-up bench runs gain 8 held at 0.50 V as a
        sixth run (g8_held_low), a case of its own at the low end of the sensor's range. The fault
        stands in signoff/pending (sahla:faults:clamp_open) until a start-up case is found that
-       the drawn design needs the clamp for.
+       the drawn design needs the clamp for. A block bench of the extracted sahla_stage2 (sense
+       node at 0 V, first-stage outputs held 0.57 V below vdd, vbg 0.5 V below vdd, not kept)
+       found the clamp weak at ss_cold: its pull-up M6 (1/4, gate on vbg) and the detector M5
+       leave the clamp node at 0.64 V, and each clamp sinks 0.64 uA, against 115 uA at tt and
+       154 uA at ff_hot. The clamp's pull-up is not resized here.
      - Row startup (20 us or less, every corner): 1.65, 1.95 and 1.33 us at tt, ss_cold and
        ff_hot; with clamp_open applied 1.66, 4.17 and 1.34 us (faults check of ``.ci/run``).
    * - 38
