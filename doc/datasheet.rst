@@ -187,8 +187,8 @@ Differential step response at gain 2 (bench step, ADC switch closed).
 
 THD of the ADC's samples against the differential output amplitude on the model at tt and
 ss_cold (bench model_sweeps, ``make model-sweeps``), at 20 kHz for gains 2 and 8 and at 100 kHz
-for gain 8. At gain 8, 20 kHz and 0.8 Vpp the model reads -85.6 dB at tt and -70.1 dB at
-ss_cold, against -85.2 and -70.3 dB on the transistors in row thd. The specification's -60 dB
+for gain 8. At gain 8, 20 kHz and 0.8 Vpp the model reads -85.2 dB at tt and -70.0 dB at
+ss_cold, against -84.7 and -70.2 dB on the transistors in row thd. The specification's -60 dB
 holds at 20 kHz to 1 Vpp at both corners; at 100 kHz and ss_cold it is crossed near 0.7 Vpp.
 
 Model

@@ -403,12 +403,12 @@ not compared.
 
 `make model-sweeps` runs THD against output amplitude (0.1 to 1.0 Vpp), frequency (1 to 100 kHz)
 and gain on the model at tt and ss_cold into build/model/thd_sweep_tt.csv and
-build/model/thd_sweep_ss_cold.csv, outside CI; closed by the extracted cells, a corner ran past 30 minutes beside other jobs. The datasheet plots gain
-2 and 8 at 20 kHz and gain 8 at 100 kHz at both corners; `make datasheet` runs the same sweep into
-build/datasheet. Its last run, on the present design, read at gain 8 and 0.8 Vpp -85.6 dB at
-20 kHz and -79.3 dB at 100 kHz at tt, and -70.1 and -57.3 dB at ss_cold
-(`python3 -m model.sweeps --short` runs 20 and 100 kHz at 0.4 and 0.8 Vpp only, into its run
-folder).
+build/model/thd_sweep_ss_cold.csv, outside CI; closed by the extracted cells, the two corners ran
+at once for about 70 minutes beside a CI run. The datasheet plots gain 2 and 8 at 20 kHz and gain
+8 at 100 kHz at both corners; `make datasheet` runs the same sweep into build/datasheet. Its last
+run, on the present design, read at gain 8 and 0.8 Vpp -85.2 dB at 20 kHz and -78.9 dB at 100 kHz
+at tt, and -70.0 and -57.3 dB at ss_cold (`python3 -m model.sweeps --short` runs 20 and 100 kHz at
+0.4 and 0.8 Vpp only, into its run folder).
 
 ## Layout
 
