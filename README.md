@@ -519,7 +519,9 @@ make check
 `make sim` builds the netlists, the logic for d_cosim, the layout and the Python environment,
 then runs the whole-circuit function bench at tt and prints its figures (20 to 31 s on a clean
 clone). `make check`, which `.ci/run` calls, builds everything, runs pytest and then the whole
-sign-off, which ends in SIGNOFF PASS.
+sign-off: every drawn cell's configuration and the IP's end in SIGNOFF PASS, and
+signoff/sahla.toml ends in SIGNOFF OPEN, its one failure being the planted fault clamp_open that
+stands in signoff/pending.
 
 ```
 make               # netlists, the logic's lint and benches, the d_cosim build, the layout and the model
@@ -537,10 +539,13 @@ make model-sweeps  # THD against amplitude, frequency and gain on the model at t
 make datasheet     # the datasheet's table and curves from sign-off runs (outside CI)
 ```
 
-`make check` is what `.ci/run` calls; on a clean clone with an empty HOME the whole of `.ci/run`
-took 9 min 37 s on 8 cores with PATH=/usr/local/bin:/usr/bin:/bin (Debian's python3 3.13) and
-9 min 45 s with the machine's default PATH (pyenv's python3 3.11.7), both ending in SIGNOFF PASS
-for both configurations. The project needs these tools, which are not installed by the project:
+`make check` is what `.ci/run` calls; it runs the drawn cells' and the IP's configurations one
+after another beside signoff/sahla.toml. On a clean clone of commit 48ff592 with an empty HOME
+and PATH=/usr/local/bin:/usr/bin:/bin (Debian's python3 3.13), the whole of `.ci/run` took
+28 min 26 s on 8 cores, with `make datasheet` running beside it, and passed: 338 tests, eight
+configurations in SIGNOFF PASS and signoff/sahla.toml in SIGNOFF OPEN. The run with the
+machine's default PATH (pyenv's python3) was not repeated since the cells were drawn. The
+project needs these tools, which are not installed by the project:
 
 | tool | use |
 |---|---|
