@@ -518,7 +518,7 @@ make check
 
 `make sim` builds the netlists, the logic for d_cosim, the layout and the Python environment,
 then runs the whole-circuit function bench at tt and prints its figures (20 to 31 s on a clean
-clone). `make check`, which `.ci/run` calls, builds everything, runs pytest and then the whole
+clone before the other cells were drawn; not timed since). `make check`, which `.ci/run` calls, builds everything, runs pytest and then the whole
 sign-off: every drawn cell's configuration and the IP's end in SIGNOFF PASS, and
 signoff/sahla.toml ends in SIGNOFF OPEN, its one failure being the planted fault clamp_open that
 stands in signoff/pending.
