@@ -120,25 +120,19 @@ def add_cell_names(layout, cell):
         cell.shapes(note).insert(text)
 
 
-def layout_size(gds):
-    layout = db.Layout()
-    layout.read(gds)
-    box = layout.top_cell().dbbox()
-    return box.width(), box.height()
-
-
 def plot(gds, ext, png, width=1200):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.set_config("text-color", "#000000")
-    # legend and names grow with the drawing; 55 um is the height of the core
-    scale = max(1.0, max(layout_size(gds)) / 55.0)
-    view.set_config("default-text-size", f"{0.6 * scale:.2f}")
     view.set_config("text-point-mode", "false")
     index = view.load_layout(gds, False)
     layout = view.cellview(index).layout()
+    # legend and names grow with the drawing; 55 um is the height of the core
+    drawing = layout.top_cell().dbbox()
+    scale = max(1.0, max(drawing.width(), drawing.height()) / 55.0)
+    view.set_config("default-text-size", f"{0.6 * scale:.2f}")
     add_legend(layout, layout.top_cell(), scale)
     if ext:
         add_names(layout, layout.top_cell(), ext)
