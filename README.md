@@ -300,9 +300,11 @@ less.
 | model_settling | ff_hot | +0.55 % | +1.03 % |
 
 The differential margins fall with the capacitance of the drawn strings' tap nodes (14 to 32 fF
-against 5 fF estimated). The gain errors at ff_hot move with the string's total, 81.04 kOhm
-drawn as 67 equal units against 89.36 kOhm before, which loads the OTA more (design notes,
-drawing the other cells); the ratio mismatch falls with the larger units. The mismatch figures
+against 5 fF estimated). The gain errors at ff_hot moved with the new string, 67 equal units
+of 81.04 kOhm against 89.36 kOhm before: on the schematics alone (`signoff sim` of the ac bench,
+not kept) it moved gain 8 at ff_hot from -0.79 to -0.95 %, of which the drawn ratios account for
+0.005 %; the heavier load on the OTA is the likely rest, which was not run apart (design notes,
+drawing the other cells). The ratio mismatch falls with the larger units. The mismatch figures
 of the whole amplifier also move because every extracted device is split into its fingers, each
 with a mismatch draw of its own, so the 20 samples fall differently.
 
